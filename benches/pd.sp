@@ -1,0 +1,21 @@
+* quadmix pd bench: power-down current of vcc and vddd, from a transient
+.include ../spice/quadmix.spice
+.include harness.inc
+
+* DEVICE, ALL TRANSISTORS
+xdut vcc vddd 0 rf_p rf_n lo_p lo_n if_p if_n pd gtrim3 gtrim2 gtrim1 gtrim0 ptrim3 ptrim2 ptrim1 ptrim0 quadmix
+
+.param gcode=8 pcode=8 pdhigh=1 release=1 reassert=2 loamp=0
+vrfp rf_source_p 0 0
+vrfn rf_source_n 0 0
+rrfp rf_source_p rf_p 50
+rrfn rf_source_n rf_n 50
+
+.control
+tran 100p 300n
+meas tran vcc_current avg i(vcc) from=200n to=300n
+meas tran vddd_current avg i(vddd) from=200n to=300n
+let ipd_ua = -1e6*(vcc_current + vddd_current)
+print ipd_ua
+.endc
+.end

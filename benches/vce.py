@@ -1,0 +1,52 @@
+"""Largest HBT collector-emitter voltage of every leaf cell through a wake, full signals and a power-down."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from quadmix.bench import report
+from quadmix.measure import lowest, read_waves, worst
+from quadmix.netlist import hbt_probes, subcircuits
+from quadmix.spicerun import ANALOG, TOP, deck, given, run
+
+RELEASE = 10e-9
+REASSERT = 90e-9  # 80 ns on; the block bench settles its lines in 70 ns, the RF load on vrf takes longer
+END = 130e-9
+QUADS = [f"xdut.xanalog.xcore.xq{number}" for number in range(5, 13)]
+STIMULUS = "\n".join([
+    ".param frf=5.2e9 rfamp=0.1591 loamp=0.8944 gcode=8 pcode=8 pdhigh=1",  # -15 dBm RF and 0 dBm LO
+    f".param release={RELEASE} reassert={REASSERT}",
+    "vrfp rf_source_p 0 sin(0 {rfamp/2} {frf})",
+    "vrfn rf_source_n 0 sin(0 {-rfamp/2} {frf})",
+    "rrfp rf_source_p rf_p 50",
+    "rrfn rf_source_n rf_n 50",
+])
+
+
+folder = Path(given("DIR"))
+header = Path(given("HEADER")).read_text()
+netlist = subcircuits(Path(given("NETLIST")).read_text()) | subcircuits(TOP.read_text()) | subcircuits(ANALOG.read_text())
+probes = hbt_probes(netlist)
+if not probes:
+    raise SystemExit("no npn13G2 found in the cells")
+vectors = sorted({f"v({node})" for pair in probes.values() for node in pair if node != "0"})
+control = "\n".join([f"save {' '.join(vectors)}", f"tran 10p {END} 0 5p", f"wrdata vce.txt {' '.join(vectors)}"])
+run(deck("VCE of every HBT", header, STIMULUS, control, rtl=False), "vce", folder)
+
+record = read_waves(folder / "vce.txt")
+time = record["time"]
+lowered = {name.lower(): value for name, value in record.items()}
+
+
+def voltage(node):
+    return 0 * time if node == "0" else lowered[f"v({node})"]
+
+
+vce = {name: voltage(collector) - voltage(emitter) for name, (collector, emitter) in probes.items()}
+name, largest = worst({name: float(value.max()) for name, value in vce.items()}, "max")
+print(f"{len(vce)} HBTs probed; largest VCE at {name}")
+report("vce_max_v", largest)
+quad = {name: lowest(time, vce[name], REASSERT - 10e-9, REASSERT) for name in QUADS}
+quad_name, smallest = worst(quad, "min")
+print(f"smallest quad VCE at {quad_name}")
+report("quad_vce_min_v", smallest)

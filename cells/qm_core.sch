@@ -1,0 +1,394 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {RF INPUT AND SPLIT-COLLECTOR PAIR} 0 -560 0 0 0.5 0.5 {}
+T {LO COUPLING, RC-CR AND FOLLOWERS} 0 1240 0 0 0.5 0.5 {}
+T {SWITCHING QUADS AND LOADS} 2600 -560 0 0 0.5 0.5 {}
+T {PHASE TRIM BANK} 2600 2640 0 0 0.5 0.5 {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=vcc_sw}
+C {iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -340 0 0 {name=p3 lab=rf_p}
+C {ipin.sym} -400 -310 0 0 {name=p4 lab=rf_n}
+C {ipin.sym} -400 -280 0 0 {name=p5 lab=lo_p}
+C {ipin.sym} -400 -250 0 0 {name=p6 lab=lo_n}
+C {opin.sym} -400 -220 0 0 {name=p7 lab=iout_p}
+C {opin.sym} -400 -190 0 0 {name=p8 lab=iout_n}
+C {opin.sym} -400 -160 0 0 {name=p9 lab=qout_p}
+C {opin.sym} -400 -130 0 0 {name=p10 lab=qout_n}
+C {ipin.sym} -400 -100 0 0 {name=p11 lab=nbias}
+C {ipin.sym} -400 -70 0 0 {name=p12 lab=pbias}
+C {ipin.sym} -400 -40 0 0 {name=p13 lab=vrf}
+C {ipin.sym} -400 -10 0 0 {name=p14 lab=vlo}
+C {ipin.sym} -400 20 0 0 {name=p15 lab=vlo2}
+C {ipin.sym} -400 50 0 0 {name=p16 lab=vqb}
+C {ipin.sym} -400 80 0 0 {name=p17 lab=gsel_b[15:0]}
+C {ipin.sym} -400 110 0 0 {name=p18 lab=pth[14:0]}
+C {sg13g2_pr/cap_cmim.sym} 0 -400 0 0 {name=C1 model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -430 0 0 {name=l1 lab=rf_p}
+C {lab_pin.sym} 0 -370 0 0 {name=l2 lab=base_p}
+T {3 pF, 10 ohm at 5.2 GHz} 20 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=C2 model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -230 0 0 {name=l3 lab=rf_n}
+C {lab_pin.sym} 0 -170 0 0 {name=l4 lab=base_n}
+C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R1 w=4e-6 l=1.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -330 0 0 {name=l5 lab=base_p}
+C {lab_pin.sym} 200 -270 0 0 {name=l6 lab=base_n}
+T {100 ohm differential termination} 220 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -400 0 0 {name=R2 w=1e-6 l=7.47e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -430 0 0 {name=l7 lab=vrf}
+C {lab_pin.sym} 400 -370 0 0 {name=l8 lab=base_p}
+C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=R3 w=1e-6 l=7.47e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -230 0 0 {name=l9 lab=vrf}
+C {lab_pin.sym} 400 -170 0 0 {name=l10 lab=base_n}
+T {2 k base feeds, 20x the termination} 420 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 -400 0 0 {name=C3 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 600 -430 0 0 {name=l11 lab=base_p}
+C {lab_pin.sym} 600 -370 0 0 {name=l12 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 -200 0 0 {name=C4 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 600 -230 0 0 {name=l13 lab=base_n}
+C {lab_pin.sym} 600 -170 0 0 {name=l14 lab=vss}
+T {wire to both split devices} 620 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 20 -30 0 0 {name=l15 lab=emit_ip}
+C {lab_pin.sym} -20 0 0 0 {name=l16 lab=base_p}
+C {lab_pin.sym} 20 30 0 0 {name=l17 lab=degen_1}
+C {lab_pin.sym} 20 0 0 0 {name=l18 lab=vss}
+T {Nx=2, 0.75 mA each} 40 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 220 -30 0 0 {name=l19 lab=emit_qp}
+C {lab_pin.sym} 180 0 0 0 {name=l20 lab=base_p}
+C {lab_pin.sym} 220 30 0 0 {name=l21 lab=degen_2}
+C {lab_pin.sym} 220 0 0 0 {name=l22 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 420 -30 0 0 {name=l23 lab=emit_in}
+C {lab_pin.sym} 380 0 0 0 {name=l24 lab=base_n}
+C {lab_pin.sym} 420 30 0 0 {name=l25 lab=degen_3}
+C {lab_pin.sym} 420 0 0 0 {name=l26 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 620 -30 0 0 {name=l27 lab=emit_qn}
+C {lab_pin.sym} 580 0 0 0 {name=l28 lab=base_n}
+C {lab_pin.sym} 620 30 0 0 {name=l29 lab=degen_4}
+C {lab_pin.sym} 620 0 0 0 {name=l30 lab=vss}
+T {Split collectors, so the I and Q pairs never share an emitter node} 0 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 200 0 0 {name=R4 w=4e-6 l=1.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 170 0 0 {name=l31 lab=degen_1}
+C {lab_pin.sym} 20 230 0 0 {name=l32 lab=tail}
+T {120 ohm, 4 um wide for matching} 40 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 220 200 0 0 {name=R5 w=4e-6 l=1.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 170 0 0 {name=l33 lab=degen_2}
+C {lab_pin.sym} 220 230 0 0 {name=l34 lab=tail}
+C {sg13g2_pr/rppd.sym} 420 200 0 0 {name=R6 w=4e-6 l=1.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 170 0 0 {name=l35 lab=degen_3}
+C {lab_pin.sym} 420 230 0 0 {name=l36 lab=tail}
+C {sg13g2_pr/rppd.sym} 620 200 0 0 {name=R7 w=4e-6 l=1.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 170 0 0 {name=l37 lab=degen_4}
+C {lab_pin.sym} 620 230 0 0 {name=l38 lab=tail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=M1 l=0.5u w=300u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=56p ad=51p ps=650u pd=620u}
+C {lab_pin.sym} 220 370 0 0 {name=l39 lab=tail}
+C {lab_pin.sym} 180 400 0 0 {name=l40 lab=tail_gate}
+C {lab_pin.sym} 220 430 0 0 {name=l41 lab=vss}
+C {lab_pin.sym} 220 400 0 0 {name=l42 lab=vss}
+T {3.0 mA tail, 60:1 mirror, thin oxide for a low VDSAT at 0.25 V headroom} 240 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M2 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7p ad=1.7p ps=10.7u pd=10.7u}
+C {lab_pin.sym} 20 370 0 0 {name=l43 lab=tail_gate}
+C {lab_pin.sym} -20 400 0 0 {name=l44 lab=tail_gate}
+C {lab_pin.sym} 20 430 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} 20 400 0 0 {name=l46 lab=vss}
+T {tail reference, one finger} 40 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=M3 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.7p ad=2.7p ps=16.7u pd=16.7u}
+C {lab_pin.sym} 20 570 0 0 {name=l47 lab=vcc_sw}
+C {lab_pin.sym} -20 600 0 0 {name=l48 lab=pbias}
+C {lab_pin.sym} 20 630 0 0 {name=l49 lab=tail_gate}
+C {lab_pin.sym} 20 600 0 0 {name=l50 lab=vcc_sw}
+T {one pbias unit, 50 uA PTAT} 40 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 600 0 0 {name=M4[3:0] l=1u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=9.5p ad=8.2p ps=70u pd=60u}
+C {lab_pin.sym} 420 570 0 0 {name=l51 lab=vcc_sw}
+C {lab_pin.sym} 380 600 0 0 {name=l52 lab=pbias}
+C {lab_pin.sym} 420 630 0 0 {name=l53 lab=bleed[3:0]}
+C {lab_pin.sym} 420 600 0 0 {name=l54 lab=vcc_sw}
+T {bleed, 6 units = 0.3 mA = 40% of each RF device} 440 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=R8[3:0] w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 770 0 0 {name=l55 lab=bleed[3:0]}
+C {lab_pin.sym} 400 830 0 0 {name=l56 lab=emit_qn,emit_qp,emit_in,emit_ip}
+T {1 k hides the bleed drain capacitance from the quad emitters at 5 GHz} 420 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 800 0 0 {name=C5[3:0] model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 600 770 0 0 {name=l57 lab=emit_qn,emit_qp,emit_in,emit_ip}
+C {lab_pin.sym} 600 830 0 0 {name=l58 lab=vss}
+T {collector to quad emitter wire} 620 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2600 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2620 -30 0 0 {name=l59 lab=iout_p}
+C {lab_pin.sym} 2580 0 0 0 {name=l60 lab=lo_ip}
+C {lab_pin.sym} 2620 30 0 0 {name=l61 lab=emit_ip}
+C {lab_pin.sym} 2620 0 0 0 {name=l62 lab=vss}
+T {quad devices Nx=1 at 0.23 mA} 2640 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2800 0 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2820 -30 0 0 {name=l63 lab=iout_n}
+C {lab_pin.sym} 2780 0 0 0 {name=l64 lab=lo_in}
+C {lab_pin.sym} 2820 30 0 0 {name=l65 lab=emit_ip}
+C {lab_pin.sym} 2820 0 0 0 {name=l66 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3000 0 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3020 -30 0 0 {name=l67 lab=iout_p}
+C {lab_pin.sym} 2980 0 0 0 {name=l68 lab=lo_in}
+C {lab_pin.sym} 3020 30 0 0 {name=l69 lab=emit_in}
+C {lab_pin.sym} 3020 0 0 0 {name=l70 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3200 0 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3220 -30 0 0 {name=l71 lab=iout_n}
+C {lab_pin.sym} 3180 0 0 0 {name=l72 lab=lo_ip}
+C {lab_pin.sym} 3220 30 0 0 {name=l73 lab=emit_in}
+C {lab_pin.sym} 3220 0 0 0 {name=l74 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2600 300 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2620 270 0 0 {name=l75 lab=qout_p}
+C {lab_pin.sym} 2580 300 0 0 {name=l76 lab=lo_qp}
+C {lab_pin.sym} 2620 330 0 0 {name=l77 lab=emit_qp}
+C {lab_pin.sym} 2620 300 0 0 {name=l78 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2800 300 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2820 270 0 0 {name=l79 lab=qout_n}
+C {lab_pin.sym} 2780 300 0 0 {name=l80 lab=lo_qn}
+C {lab_pin.sym} 2820 330 0 0 {name=l81 lab=emit_qp}
+C {lab_pin.sym} 2820 300 0 0 {name=l82 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3000 300 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3020 270 0 0 {name=l83 lab=qout_p}
+C {lab_pin.sym} 2980 300 0 0 {name=l84 lab=lo_qn}
+C {lab_pin.sym} 3020 330 0 0 {name=l85 lab=emit_qn}
+C {lab_pin.sym} 3020 300 0 0 {name=l86 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3200 300 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3220 270 0 0 {name=l87 lab=qout_n}
+C {lab_pin.sym} 3180 300 0 0 {name=l88 lab=lo_qp}
+C {lab_pin.sym} 3220 330 0 0 {name=l89 lab=emit_qn}
+C {lab_pin.sym} 3220 300 0 0 {name=l90 lab=vss}
+C {sg13g2_pr/rppd.sym} 2600 -400 0 0 {name=R9 w=2e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 -430 0 0 {name=l91 lab=iload_p[0]}
+C {lab_pin.sym} 2600 -370 0 0 {name=l92 lab=iout_p}
+T {503 ohm + 8 x 10 ohm + 167 ohm switch = 750 ohm} 2620 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 -400 0 0 {name=R10[7:0] w=20e-6 l=0.51e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 -430 0 0 {name=l93 lab=iload_p[8:1]}
+C {lab_pin.sym} 2800 -370 0 0 {name=l94 lab=iload_p[7:0]}
+T {10 ohm taps, 1.33% gain step} 2820 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -400 0 0 {name=M5 l=0.45u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=7.7p ad=6.8p ps=60u pd=48u}
+C {lab_pin.sym} 3020 -430 0 0 {name=l95 lab=vcc_sw}
+C {lab_pin.sym} 2980 -400 0 0 {name=l96 lab=vss}
+C {lab_pin.sym} 3020 -370 0 0 {name=l97 lab=iload_p[8]}
+C {lab_pin.sym} 3020 -400 0 0 {name=l98 lab=vcc_sw}
+T {always-on copy of the Q tap switch, so its resistance and tempco cancel} 3040 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2600 -200 0 0 {name=R11 w=2e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 -230 0 0 {name=l99 lab=iload_n[0]}
+C {lab_pin.sym} 2600 -170 0 0 {name=l100 lab=iout_n}
+C {sg13g2_pr/rppd.sym} 2800 -200 0 0 {name=R12[7:0] w=20e-6 l=0.51e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 -230 0 0 {name=l101 lab=iload_n[8:1]}
+C {lab_pin.sym} 2800 -170 0 0 {name=l102 lab=iload_n[7:0]}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -200 0 0 {name=M6 l=0.45u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=7.7p ad=6.8p ps=60u pd=48u}
+C {lab_pin.sym} 3020 -230 0 0 {name=l103 lab=vcc_sw}
+C {lab_pin.sym} 2980 -200 0 0 {name=l104 lab=vss}
+C {lab_pin.sym} 3020 -170 0 0 {name=l105 lab=iload_n[8]}
+C {lab_pin.sym} 3020 -200 0 0 {name=l106 lab=vcc_sw}
+C {sg13g2_pr/rppd.sym} 3400 -400 0 0 {name=R13 w=2e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3400 -430 0 0 {name=l107 lab=qload_p[0]}
+C {lab_pin.sym} 3400 -370 0 0 {name=l108 lab=qout_p}
+T {gain tap: code k selects 503 + 10k ohm} 3420 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3600 -400 0 0 {name=R14[14:0] w=20e-6 l=0.51e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 -430 0 0 {name=l109 lab=qload_p[15:1]}
+C {lab_pin.sym} 3600 -370 0 0 {name=l110 lab=qload_p[14:0]}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3800 -400 0 0 {name=M7[15:0] l=0.45u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=7.7p ad=6.8p ps=60u pd=48u}
+C {lab_pin.sym} 3820 -430 0 0 {name=l111 lab=vcc_sw}
+C {lab_pin.sym} 3780 -400 0 0 {name=l112 lab=gsel_b[15:0]}
+C {lab_pin.sym} 3820 -370 0 0 {name=l113 lab=qload_p[15:0]}
+C {lab_pin.sym} 3820 -400 0 0 {name=l114 lab=vcc_sw}
+T {one-hot tap switches, 167 ohm on} 3840 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3400 -200 0 0 {name=R15 w=2e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3400 -230 0 0 {name=l115 lab=qload_n[0]}
+C {lab_pin.sym} 3400 -170 0 0 {name=l116 lab=qout_n}
+C {sg13g2_pr/rppd.sym} 3600 -200 0 0 {name=R16[14:0] w=20e-6 l=0.51e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 -230 0 0 {name=l117 lab=qload_n[15:1]}
+C {lab_pin.sym} 3600 -170 0 0 {name=l118 lab=qload_n[14:0]}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3800 -200 0 0 {name=M8[15:0] l=0.45u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=7.7p ad=6.8p ps=60u pd=48u}
+C {lab_pin.sym} 3820 -230 0 0 {name=l119 lab=vcc_sw}
+C {lab_pin.sym} 3780 -200 0 0 {name=l120 lab=gsel_b[15:0]}
+C {lab_pin.sym} 3820 -170 0 0 {name=l121 lab=qload_n[15:0]}
+C {lab_pin.sym} 3820 -200 0 0 {name=l122 lab=vcc_sw}
+C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=C6 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1370 0 0 {name=l123 lab=lo_p}
+C {lab_pin.sym} 0 1430 0 0 {name=l124 lab=lo_term_p}
+T {2 pF LO coupling} 20 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=C7 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1570 0 0 {name=l125 lab=lo_n}
+C {lab_pin.sym} 0 1630 0 0 {name=l126 lab=lo_term_n}
+C {sg13g2_pr/rppd.sym} 200 1400 0 0 {name=R17 w=4e-6 l=1.66e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1370 0 0 {name=l127 lab=lo_term_p}
+C {lab_pin.sym} 200 1430 0 0 {name=l128 lab=vlo}
+T {250 ohm differential to vlo, 0.64 V peak from 0 dBm} 220 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 1600 0 0 {name=R18 w=4e-6 l=1.66e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1570 0 0 {name=l129 lab=lo_term_n}
+C {lab_pin.sym} 200 1630 0 0 {name=l130 lab=vlo}
+C {sg13g2_pr/npn13G2.sym} 400 1400 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 420 1370 0 0 {name=l131 lab=vcc_sw}
+C {lab_pin.sym} 380 1400 0 0 {name=l132 lab=lo_term_p}
+C {lab_pin.sym} 420 1430 0 0 {name=l133 lab=lo_fol_p}
+C {lab_pin.sym} 420 1400 0 0 {name=l134 lab=vss}
+T {input follower, drives the RC-CR and the sink branch} 440 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 400 1600 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 420 1570 0 0 {name=l135 lab=vcc_sw}
+C {lab_pin.sym} 380 1600 0 0 {name=l136 lab=lo_term_n}
+C {lab_pin.sym} 420 1630 0 0 {name=l137 lab=lo_fol_n}
+C {lab_pin.sym} 420 1600 0 0 {name=l138 lab=vss}
+C {sg13g2_pr/rppd.sym} 600 1400 0 0 {name=R19 w=2e-6 l=3.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1370 0 0 {name=l139 lab=lo_fol_p}
+C {lab_pin.sym} 600 1430 0 0 {name=l140 lab=lo_sink_p}
+T {500 ohm hides the sink capacitance, 0.8 V of VDS left at slow} 620 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 1600 0 0 {name=R20 w=2e-6 l=3.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1570 0 0 {name=l141 lab=lo_fol_n}
+C {lab_pin.sym} 600 1630 0 0 {name=l142 lab=lo_sink_n}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1400 0 0 {name=M9 l=1u w=136u ng=34 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=25p ad=23p ps=285u pd=272u}
+C {lab_pin.sym} 820 1370 0 0 {name=l143 lab=lo_sink_p}
+C {lab_pin.sym} 780 1400 0 0 {name=l144 lab=nbias}
+C {lab_pin.sym} 820 1430 0 0 {name=l145 lab=vss}
+C {lab_pin.sym} 820 1400 0 0 {name=l146 lab=vss}
+T {34 nbias units = 1.7 mA, 1.2 mA at slow against a 1.2 mA LO peak} 840 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1600 0 0 {name=M10 l=1u w=136u ng=34 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=25p ad=23p ps=285u pd=272u}
+C {lab_pin.sym} 820 1570 0 0 {name=l147 lab=lo_sink_n}
+C {lab_pin.sym} 780 1600 0 0 {name=l148 lab=nbias}
+C {lab_pin.sym} 820 1630 0 0 {name=l149 lab=vss}
+C {lab_pin.sym} 820 1600 0 0 {name=l150 lab=vss}
+C {sg13g2_pr/rppd.sym} 1000 1400 0 0 {name=R21 w=2e-6 l=3.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 1370 0 0 {name=l151 lab=lo_fol_p}
+C {lab_pin.sym} 1000 1430 0 0 {name=l152 lab=rccr_ip}
+T {RC-CR 500 ohm, 62 fF: 5.13 GHz} 1020 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1400 0 0 {name=C8 model=cap_cmim w=6.43e-6 l=6.43e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1370 0 0 {name=l153 lab=rccr_ip}
+C {lab_pin.sym} 1200 1430 0 0 {name=l154 lab=vss}
+C {sg13g2_pr/rppd.sym} 1000 1600 0 0 {name=R22 w=2e-6 l=3.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 1570 0 0 {name=l155 lab=lo_fol_n}
+C {lab_pin.sym} 1000 1630 0 0 {name=l156 lab=rccr_in}
+C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 {name=C9 model=cap_cmim w=6.43e-6 l=6.43e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1570 0 0 {name=l157 lab=rccr_in}
+C {lab_pin.sym} 1200 1630 0 0 {name=l158 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1000 1800 0 0 {name=C10 model=cap_cmim w=6.43e-6 l=6.43e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1770 0 0 {name=l159 lab=lo_fol_p}
+C {lab_pin.sym} 1000 1830 0 0 {name=l160 lab=rccr_qp}
+T {CR half to the same vss, so equal loads keep exactly 90 degrees} 1020 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=R23 w=2e-6 l=3.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1770 0 0 {name=l161 lab=rccr_qp}
+C {lab_pin.sym} 1200 1830 0 0 {name=l162 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1000 2000 0 0 {name=C11 model=cap_cmim w=6.43e-6 l=6.43e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1970 0 0 {name=l163 lab=lo_fol_n}
+C {lab_pin.sym} 1000 2030 0 0 {name=l164 lab=rccr_qn}
+C {sg13g2_pr/rppd.sym} 1200 2000 0 0 {name=R24 w=2e-6 l=3.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1970 0 0 {name=l165 lab=rccr_qn}
+C {lab_pin.sym} 1200 2030 0 0 {name=l166 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1400 1400 0 0 {name=C12[5:0] model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1400 1370 0 0 {name=l167 lab=lo_fol_p,lo_fol_n,rccr_ip,rccr_in,rccr_qp,rccr_qn}
+C {lab_pin.sym} 1400 1430 0 0 {name=l168 lab=vss}
+T {short RC-CR wiring} 1420 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1400 0 0 {name=C13[3:0] model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1370 0 0 {name=l169 lab=rccr_ip,rccr_in,rccr_qp,rccr_qn}
+C {lab_pin.sym} 1600 1430 0 0 {name=l170 lab=ofol_b_ip,ofol_b_in,ofol_b_qp,ofol_b_qn}
+T {0.5 pF couplings, so a follower VCE never stacks two VBE} 1620 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 1400 0 0 {name=R25[3:0] w=0.5e-6 l=9.46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 1370 0 0 {name=l171 lab=vlo2}
+C {lab_pin.sym} 1800 1430 0 0 {name=l172 lab=ofol_b_ip,ofol_b_in,ofol_b_qp,ofol_b_qn}
+T {5 k bias from vlo2 = vcc_sw - 0.2 V} 1820 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2000 1400 0 0 {name=Q15[3:0] model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2020 1370 0 0 {name=l173 lab=vcc_sw}
+C {lab_pin.sym} 1980 1400 0 0 {name=l174 lab=ofol_b_ip,ofol_b_in,ofol_b_qp,ofol_b_qn}
+C {lab_pin.sym} 2020 1430 0 0 {name=l175 lab=ofol_ip,ofol_in,ofol_qp,ofol_qn}
+C {lab_pin.sym} 2020 1400 0 0 {name=l176 lab=vss}
+T {output followers, 0.75 mA} 2040 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 1400 0 0 {name=R26[3:0] w=2e-6 l=1.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 1370 0 0 {name=l177 lab=ofol_ip,ofol_in,ofol_qp,ofol_qn}
+C {lab_pin.sym} 2200 1430 0 0 {name=l178 lab=ofol_sink_ip,ofol_sink_in,ofol_sink_qp,ofol_sink_qn}
+T {270 ohm sink isolation} 2220 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1400 0 0 {name=M11[3:0] l=1u w=60u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=11p ad=10p ps=130u pd=120u}
+C {lab_pin.sym} 2420 1370 0 0 {name=l179 lab=ofol_sink_ip,ofol_sink_in,ofol_sink_qp,ofol_sink_qn}
+C {lab_pin.sym} 2380 1400 0 0 {name=l180 lab=nbias}
+C {lab_pin.sym} 2420 1430 0 0 {name=l181 lab=vss}
+C {lab_pin.sym} 2420 1400 0 0 {name=l182 lab=vss}
+T {15 nbias units = 0.75 mA, so 100 fF of bank and quad bases never cut it off} 2440 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 1800 0 0 {name=C14[3:0] model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1770 0 0 {name=l183 lab=ofol_ip,ofol_in,ofol_qp,ofol_qn}
+C {lab_pin.sym} 2000 1830 0 0 {name=l184 lab=lo_ip,lo_in,lo_qp,lo_qn}
+T {0.5 pF into the quad bases} 2020 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 1800 0 0 {name=R27[3:0] w=0.5e-6 l=5.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 1770 0 0 {name=l185 lab=vqb}
+C {lab_pin.sym} 2200 1830 0 0 {name=l186 lab=lo_ip,lo_in,lo_qp,lo_qn}
+T {3 k from vqb} 2220 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 1800 0 0 {name=C15[7:0] model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 2400 1770 0 0 {name=l187 lab=ofol_ip,ofol_in,ofol_qp,ofol_qn,lo_ip,lo_in,lo_qp,lo_qn}
+C {lab_pin.sym} 2400 1830 0 0 {name=l188 lab=vss}
+T {LO runs to both quads} 2420 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2600 2800 0 0 {name=C16[14:0] model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 2770 0 0 {name=l189 lab=ofol_qp}
+C {lab_pin.sym} 2600 2830 0 0 {name=l190 lab=bank_qp[14:0]}
+T {4.9 fF units, about 0.5 degree each} 2620 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2800 0 0 {name=M12[14:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2820 2770 0 0 {name=l191 lab=bank_qp[14:0]}
+C {lab_pin.sym} 2780 2800 0 0 {name=l192 lab=pth[14:0]}
+C {lab_pin.sym} 2820 2830 0 0 {name=l193 lab=vss}
+C {lab_pin.sym} 2820 2800 0 0 {name=l194 lab=vss}
+T {thermometer switches, under 1 k on} 2840 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2600 3000 0 0 {name=C17[14:0] model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 2970 0 0 {name=l195 lab=ofol_qn}
+C {lab_pin.sym} 2600 3030 0 0 {name=l196 lab=bank_qn[14:0]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 3000 0 0 {name=M13[14:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2820 2970 0 0 {name=l197 lab=bank_qn[14:0]}
+C {lab_pin.sym} 2780 3000 0 0 {name=l198 lab=pth[14:0]}
+C {lab_pin.sym} 2820 3030 0 0 {name=l199 lab=vss}
+C {lab_pin.sym} 2820 3000 0 0 {name=l200 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3200 2800 0 0 {name=C18[7:0] model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3200 2770 0 0 {name=l201 lab=ofol_ip}
+C {lab_pin.sym} 3200 2830 0 0 {name=l202 lab=vss}
+T {I-branch copy of mid code: 8 units on, 7 held off} 3220 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3400 2800 0 0 {name=C19[6:0] model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3400 2770 0 0 {name=l203 lab=ofol_ip}
+C {lab_pin.sym} 3400 2830 0 0 {name=l204 lab=bank_ip[6:0]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 2800 0 0 {name=M14[6:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 3620 2770 0 0 {name=l205 lab=bank_ip[6:0]}
+C {lab_pin.sym} 3580 2800 0 0 {name=l206 lab=vss}
+C {lab_pin.sym} 3620 2830 0 0 {name=l207 lab=vss}
+C {lab_pin.sym} 3620 2800 0 0 {name=l208 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3200 3000 0 0 {name=C20[7:0] model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3200 2970 0 0 {name=l209 lab=ofol_in}
+C {lab_pin.sym} 3200 3030 0 0 {name=l210 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3400 3000 0 0 {name=C21[6:0] model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3400 2970 0 0 {name=l211 lab=ofol_in}
+C {lab_pin.sym} 3400 3030 0 0 {name=l212 lab=bank_in[6:0]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 3000 0 0 {name=M15[6:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 3620 2970 0 0 {name=l213 lab=bank_in[6:0]}
+C {lab_pin.sym} 3580 3000 0 0 {name=l214 lab=vss}
+C {lab_pin.sym} 3620 3030 0 0 {name=l215 lab=vss}
+C {lab_pin.sym} 3620 3000 0 0 {name=l216 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 4200 -400 0 0 {name=C22[3:0] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4200 -430 0 0 {name=l217 lab=iout_p,iout_n,qout_p,qout_n}
+C {lab_pin.sym} 4200 -370 0 0 {name=l218 lab=vss}
+T {1 pF per collector: GHz leakage through the filter capacitors would mix down in the IF followers and bypass the image null} 4220 -420 0 0 0.2 0.2 {}

@@ -1,0 +1,44 @@
+# Design notes
+
+Each entry is a failure met while the first cut was built, with its cause and the fix that is now in the design.
+
+## Mixer core and filter
+
+- **The filter passed the image.** The first polyphase filter took each output's capacitor from the phase 90 degrees behind, which passes the sequence with Q leading I, and the wanted tone has Q lagging. The wanted tone came out 20 dB below the image. We now take the capacitor from the phase ahead.
+- **Image rejection stuck near 22 dB with nominal devices.** The quad collectors carry LO and RF leakage at 5 GHz. The filter capacitors are shorts there, so that leakage reached the IF followers, which mixed it down to 30 MHz and bypassed the filter's null. A 1 pF capacitor on each collector (30 ohm at 5 GHz, a pole near 210 MHz on 750 ohm) brought the rejection to 58 dB at typical, at a cost of 0.8 dB of gain.
+- **Too little LO at the quad bases.** With 0.5 mA output followers and a 200 ohm termination, the quad bases saw 0.285 V peak differential at typical, under the 0.32 V that the LO-amplitude budget asks for at 85 C. The follower emitter carries about 100 fF of phase bank, wiring and quad base, which took the follower close to cut-off on every cycle (16 degrees of lag). The output followers now run at 0.75 mA, and the LO termination is 250 ohm differential, which gives 0.31 V at typical. The margin at 85 C is still thin and is reported by the mix bench.
+
+- **The LO input followers nearly cut off at slow.** At slow the PTAT currents are 0.7 of typical, and 1.05 mA of follower bias fell short of the RC-CR and sink-branch peak current; the least emitter current was 0.008 mA. The followers now carry 1.7 mA (34 nbias units) and the sink isolation is 500 ohm, which raised the least current to 0.072 mA at slow (run M-slow). That is still under the 20% of bias that the design review asks for, so the case stays open in signoff/pending.
+- **Trimmed image rejection missed at slow.** With seed 3 the trim chose codes 8 and 12 and the confirming run at slow read 34.6 dB, while the same codes gave 41.3 dB at typical (run CI-7bd4f97). The trim predicted 55.9 dB for that seed. The code choice stepped both trims together from code 8 to 12 and read the whole change of phase as the phase trim's. The gain tap also moves the load pole, so each gain code turns Q by -0.17 degrees, while the phase trim alone gives 0.63 degrees a code, not the 0.45 degrees that the joint step showed (runs TX-typ). The code choice now steps each trim alone in its own run and predicts every pair of codes from both steps, and the trim-step bench sweeps each trim over its 16 codes with the other at mid-scale.
+- **The trim still leaves about 10 dB that it does not see.** With each trim stepped alone, the confirming runs read 42.7 to 49.0 dB at typical and 38.2 to 42.0 dB at slow, against 51.5 to 59.3 dB predicted from the quad outputs (runs CI-11d3a6e, TR2-slow). A seed whose codes stay at 8 and 8 shows it plainly, with 59.3 dB predicted and 47.6 dB read at typical. The error lies after the quad collectors, where the trim does not measure, and the polyphase filter's own mismatch is the first suspect, which larger filter resistors would cut. That is not run yet. At slow the corner adds its own I/Q error, since the nominal devices read 44.4 dB there with codes 8 and 8. The row is met with 3.2 dB to spare at slow.
+- **The operating point failed at random.** Some runs stopped before their first time point with the timestep too small at the PTAT core's Q2[7]: the confirming trim runs at slow with seeds 1, 2 and 5, and the VCE run at slow, -40 C, 2.375 V (run CI-7bd4f97). Adding one small device in qm_bias moved the failure to the code-choice runs at typical of all five seeds. After the failed Newton start the node list held NaN across the circuit, the core HBTs' thermal nodes included. ngspice's transient operating point, its last fallback, failed from that state, but the same decks converged when it ran alone from zero with the sources on (runs OP-dev). Every simulation now finds its operating point that way, with a 1 us transient at up to 1 ns steps, which costs 12 to 26 CPU seconds a run and gave the same powered-up operating point as a 3 us one to ten digits. pass_source also floated on leakage in power-down, held only by the off M40 and M41, and M50 now holds it at vss there.
+
+## Bias
+
+- **vrf drifted with temperature.** VBE plus a PTAT drop on rppd rises 0.5 mV/K at 1.25 V in this process. The VBE is now scaled by 1.25 with a divider and a smaller PTAT drop is added, which holds vrf within 13 mV from -40 to 85 C.
+- **nbias and pbias settled in 60 ns.** The users' gates add up to 2.5 pF. Both references now carry 100 uA, and nbias is fed from the core in parallel with pbias rather than behind it.
+- **The core current crept 6% after a wake.** A short mirror output sat in triode while vcc_sw was low and coupled into the mirror gate. The mirror devices are now 1 um long.
+- **nbias came up short at ss, 85 C.** Body effect starved the narrow device that feeds it. It is now 20 um wide.
+- **A 1 pF capacitor on vrf held start-up back by 40 ns.** It was removed.
+- **The header dropped 25 mV at ss, 85 C, 2.375 V.** The header is now 4.8 mm wide.
+
+- **vrf lagged pbias after a wake.** The old vrf line was a resistor chain with no drive for the 6 pF of RF coupling. vrf now comes from a PMOS pass device (M41, its peak current held to 0.6 to 0.9 mA by M40) in a local loop around Q5, which compares vrf with the reference chain. It settles within 2% about 30 ns after release. The header is held off until the PTAT core runs, so pbias cannot lead vrf, and M43 turns the bleed off at once on pd entry. The loop's phase margin was 72 to 80 degrees with 24 dB of gain margin in a development run; no bench in the configuration shows it yet, so it is listed in signoff/pending.
+- **The LO bias lines lagged the supply ramp.** vlo charged the two 2 pF LO coupling capacitors through about 1 kohm, and vlo2 and vqb charged the follower and quad-base couplings through their dividers. While vcc_sw ramped, each line fell 0.3 to 0.4 V behind, so the LO output followers saw 1.61 V and the quads 1.56 V of VCE at typical, -40 C, 2.625 V (run VF-typ). vlo is now fed through 100 ohm, and vqb and vlo2 have 5.4 pF and 10.8 pF to vcc_sw. The same corner now reads 1.41 V (run V2-typ).
+
+## Logic and level shifters
+
+- **Yosys write_spice wired every cell wrongly.** It takes the pin order from the Liberty view, with the output last, while the kit's subcircuits put it first. Yosys now writes JSON, and rtl/spice_netlist.py orders pins by name from the kit's subcircuit lines.
+- **insbuf buffered every output.** Port aliases left after abc made each output look like a wire between ports. opt_clean -purge now runs before insbuf.
+- **The first shifter powered up with out low.** With vddd absent, vcc coupling lifted the floating input inverters by 0.2 to 0.5 V. The second input device now takes its gate from vddd and its source from the inverted input, and two 3 fF capacitors tilt the latch towards out = vcc.
+- **Width tilt reversed itself.** A cross-coupled device's gate capacitance sits on the other node. The latch devices are now symmetric and the capacitors alone set the tilt.
+- **Thick-oxide input inverters cost 1.3 ns at slow.** They are now thin-oxide from vddd.
+
+## Benches
+
+- **Decoder and shifters cost three quarters of a run.** A 40 ns whole-circuit run took 158 s with the transistor logic and 34 s with the logic replaced. The signal benches (mix, p1db, iip3, trim, trimstep) therefore run the decoder's RTL through d_cosim, with bridges at the shifters' levels. The wake, pd and VCE benches keep the transistor netlist.
+- **d_cosim hung with a 33-bit output.** Icarus ports cross ivlng as 32-bit words. The wrapper now has an 18-bit and a 15-bit output.
+- **d_cosim forgets its outputs across a reset.** After alterparam and reset, every line stayed at 0. The mix bench therefore plays the wanted tone and then the image tone in one run, and the trim commands start one ngspice run for each code.
+- **The operating point came up powered down.** ngspice solves the operating point with every d_cosim output at 0, which read as power-down, so the first 140 ns were a wake-up and the wanted tone had not settled by 250 ns. The pd_hv_b driver now inverts, so that all-zero state is powered up with every gain tap closed, which only moves the Q collectors' common mode when the lines settle 1 ps later. A variant with every tap open stopped ngspice at 2 ps (timestep too small in the RF pair).
+- **d_cosim cannot follow a pd edge.** When ngspice rejected a step just after the pd release, Icarus refused to go back in time ("time reversal in Icarus Shim VPI") and the run stopped. The VCE bench, which toggles pd, runs the transistor decoder and shifters, as the wake and pd benches do.
+- **The RF pair stayed off after a wake, with 2.6 V across it.** vrf charges two 3 pF RF coupling capacitors through the 2 kohm base feeds, and it took more than 150 ns to come up. The bleed sources were on from the start, and with no RF current they pulled the RF collectors to vcc_sw. vrf now has its own driver (see Bias), and the largest RF-pair VCE on the start-up bench is 1.13 to 1.40 V (runs S2-typ, S2-slow, S2-fast).
+- **The slow wake run timed out.** At slow the wake deck, with the transistor decoder and shifters, had used 33 CPU minutes and was not done when its 40-minute limit ran out (run W2-slow), while typical took 23 and fast 19. The P1dB run at slow then ran past its 60-minute limit in run CI-44e61e9, with other simulations beside it. The cause of the slower stepping at slow has not been found. The LO input followers, which nearly cut off on every cycle there (see Mixer core and filter), are the first suspect. The bench limits are now 120 minutes for wake, P1dB and the trim steps, and 60 to 90 minutes for the others.

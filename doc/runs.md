@@ -1,0 +1,48 @@
+# Runs
+
+Every figure in the documents names one of these runs. Each is a `signoff sim` of one bench, or a plain ngspice run where the table says so, on the schematic netlists that `make netlists` builds from the commit given. Nominal devices unless seeds are named.
+
+| Run | Command | Commit | Figures |
+|---|---|---|---|
+| M-typ | `signoff sim signoff/quadmix.toml mix --corner typ --samples 0` | bed7886 | gain 3.62 dB, IRR 53.2 dB, supply 11.84 mA, LO-RF isolation 162 dB, quad-base LO 0.315 V, least input-follower current 0.49 mA, least LO sink VDS 1.05 V, largest IF sink VDS 1.35 V |
+| M-slow | the same, `--corner slow` | bed7886 | gain 3.09 dB, IRR 44.5 dB, quad-base LO 0.271 V, least input-follower current 0.072 mA, least LO sink VDS 0.95 V |
+| M-fast | the same, `--corner fast` | bed7886 | gain 4.03 dB, IRR 50.0 dB, supply 15.9 mA, quad-base LO 0.295 V, least input-follower current 1.02 mA, largest IF sink VDS 1.43 V |
+| TR-slow | `signoff sim signoff/quadmix.toml trim --corner slow --samples 0` | bed7886 | codes 8 and 8, IRR 44.5 dB, code margin 7 |
+| TR-fast | the same, `--corner fast` | bed7886 | codes 8 and 8, IRR 50.1 dB, code margin 7 |
+| TR-typ | the same, `--corner typ` | 1eaf2b0 | g = 0.9996 and -0.21 degrees at codes 8; 1.07% and 0.44 degrees a code; codes 8 and 8, IRR 52.2 dB, code margin 7 |
+| TS-typ | `signoff sim signoff/quadmix.toml trimstep --corner typ --samples 0` | 1eaf2b0 | half-step IRR 47.7 dB, worst steps 1.24% and 0.62 degrees, both trims monotonic |
+| P-typ | `signoff sim signoff/quadmix.toml p1db --corner typ --samples 0`, 5 ps step | 1eaf2b0 | input P1dB -7.4 dBm |
+| I-typ | `signoff sim signoff/quadmix.toml iip3 --corner typ --samples 0` | 1eaf2b0 | IIP3 +3.3 dBm |
+| PD-fast | `signoff sim signoff/quadmix.toml pd --corner fast --samples 0` | 1eaf2b0 | power-down current 0.30 uA (vcc 0.08 uA, vddd 0.21 uA) |
+| W-typ | `signoff sim signoff/quadmix.toml wake --corner typ --samples 0`, 5 ps step and a 420 ns wake run | 1eaf2b0 | wake-up 188 ns |
+| S-typ | `signoff sim signoff/quadmix.toml startup --corner typ --samples 0` | 1eaf2b0 | settle 20.6 ns |
+| V-typ | `signoff sim signoff/quadmix.toml vce --corner typ --samples 0`, 200 ns | 1eaf2b0 | largest VCE 2.63 V on the RF pair at 2.625 V, -40 C: the RF pair stayed off after the wake while the bleed was on (doc/design_notes.md) |
+| T150 | plain ngspice, one 150 ns transient at typical, 5 ps step, in a development folder | bed7886 | 479 s with transistor logic, 156 s with the decoder in d_cosim |
+| MM-typ | `signoff sim signoff/quadmix.toml mix --corner typ`, seeds 1 to 5 | bed7886, with the settling tolerances of the next commit applied to seed 5's waveforms | IRR 40.6, 36.1, 36.9, 45.1 and 55.4 dB; gain 3.42 to 3.71 dB |
+| TRM-typ | `signoff sim signoff/quadmix.toml trim --corner typ`, seeds 1 to 5 | bed7886 | seed 2: codes 5 and 10, 49.6 dB, margin 5; seed 4: codes 7 and 10, 44.3 dB, margin 5; seeds 1, 3 and 5 stopped on the 0.2% settling tolerance of the code-choice runs, since widened to 1% |
+| S2-typ | `signoff sim signoff/quadmix.toml startup --corner typ --samples 0` | 7bd4f97 without its vlo, vlo2 and vqb changes | settle 31.3 ns, largest RF-pair VCE 1.26 V |
+| S2-slow | the same, `--corner slow` | the same | settle 41.9 ns, largest RF-pair VCE 1.13 V |
+| S2-fast | the same, `--corner fast` | the same | settle 21.7 ns, largest RF-pair VCE 1.40 V |
+| W2-typ | `signoff sim signoff/quadmix.toml wake --corner typ --samples 0` | the same | wake-up 87.3 ns, 22.5 CPU minutes |
+| W2-fast | the same, `--corner fast` | the same | wake-up 73.3 ns, 19.2 CPU minutes |
+| W2-slow | the same, `--corner slow` | the same | no figure: stopped by the 40-minute limit after 32.8 CPU minutes |
+| VF-typ | `signoff sim signoff/quadmix.toml vce --corner typ --samples 0` | the same | 1.43 to 1.61 V over the four supply and temperature points, largest on the LO output follower Q15 at 2.625 V, -40 C, 53 ns after release; quads 1.56 V at the same point |
+| MG15-fast | `signoff sim signoff/quadmix.toml mix --corner fast --samples 0 --at gcode=15` | the same | gain 4.35 dB, IRR 29.0 dB (the gain code itself sets about 9% I/Q gain error), supply 15.9 mA, quad-base LO 0.295 V |
+| PG15-fast | `signoff sim signoff/quadmix.toml p1db --corner fast --samples 0 --at gcode=15` | the same | input P1dB -4.8 dBm |
+| M2-typ | `signoff sim signoff/quadmix.toml mix --corner typ --samples 0` | 7bd4f97 | gain 3.62 dB, IRR 53.3 dB, supply 11.88 mA, quad-base LO 0.315 V, least input-follower current 0.49 mA |
+| V2-typ | `signoff sim signoff/quadmix.toml vce --corner typ --samples 0` | 7bd4f97 | 1.34, 1.41, 1.43 and 1.39 V at (2.375 V, -40 C), (2.625 V, -40 C), (2.375 V, 85 C), (2.625 V, 85 C); smallest quad VCE 0.42 V |
+| V2-slow | the same, `--corner slow` | 7bd4f97 | 1.43 and 1.40 V at 85 C; at -40 C, 2.375 V the powered-down operating point did not converge; the 2.625 V, -40 C run had not finished after 25 minutes; smallest quad VCE 0.41 V |
+| V2-fast | the same, `--corner fast` | 7bd4f97 | 1.34, 1.40, 1.45 and 1.41 V in the same order, largest on the IF buffer's Q1[1]; smallest quad VCE 0.42 V |
+| CI-7bd4f97 | `.ci/run` on a clean clone, empty HOME, which ends in `signoff run signoff/quadmix.toml` | 7bd4f97 | see the README's results; trimmed IRR at slow with seed 3 34.6 dB, a miss |
+| TX-typ | plain ngspice, the trim's code-choice deck of seed 3 at typical with codes (8, 8), (12, 12), (12, 8) and (8, 12), in a development folder | 44e61e9 | g and phase error 1.00089, -1.640 deg; 1.04585, +0.176 deg; 1.04591, -2.327 deg; 1.00086, +0.863 deg |
+| OP-dev | plain ngspice, operating point alone of the decks that failed in CI-7bd4f97 and of the code-choice deck of seed 1 at typical, in a development folder | 44e61e9, and 44e61e9 with M50 | Newton, gmin stepping, source stepping and ngspice's transient operating point all fail after NaN appears; more Newton iterations or a nodeset help some decks and not others; a transient operating point alone, from zero, converges in every deck tried, the same to ten digits after 1 us as after 3 us, in 12 s (powered up) and 26 s (powered down, transistor decoder) |
+| TR2-slow | `signoff sim signoff/quadmix.toml trim --corner slow`, seeds 1 to 5 | 88aef7d with a 3 us operating-point transient | IRR 42.0, 39.7, 41.0, 40.7 and 38.2 dB against 51.3, 52.7, 52.1, 59.3 and 52.5 dB predicted; codes (6, 8), (6, 8), (8, 7), (8, 8), (6, 8); code margin 6 to 7; gain trim 1.04 to 1.12% and -0.16 to -0.17 deg a code, phase trim -0.01 to 0.07% and 0.59 to 0.66 deg a code |
+| ST-typ | `signoff sim signoff/quadmix.toml stability --corner typ` | 44e61e9 with the stability bench of 88aef7d | phase margin 75.2 deg at 82.7 MHz, gain margin 22.3 dB (loop broken at M41's drain; 82.9 deg at its gate), 15 CPU s |
+| ST-slow | the same, `--corner slow` | the same | 79.3 deg at 87.2 MHz, 22.0 dB |
+| ST-fast | the same, `--corner fast` | the same | 71.5 deg at 75.8 MHz, 22.7 dB |
+| CI-44e61e9 | `.ci/run` on a clean clone, empty HOME, with up to 14 other simulations on the 8 cores; stopped by hand during the planted-fault step | 44e61e9 | mix at typical, slow, fast and the five typical seeds as in CI-7bd4f97 (seeds' supply current 11.12 to 12.48 mA); P1dB at slow not finished after its 60-minute limit; trimmed IRR at slow with seed 1 failed its operating point; VCE at slow, -40 C, 2.375 V failed its operating point |
+| CI-11d3a6e | `.ci/run` on a clean clone, empty HOME; stopped by hand after the nominal mix runs and the typical trim runs, for lack of time | 11d3a6e | gain 3.62, 3.08 and 4.02 dB and IRR 53.2, 44.4 and 50.1 dB at typical, slow and fast with codes 8 and 8; supply 11.88 mA; trimmed IRR at typical 49.0, 42.7, 47.1, 47.6 and 43.3 dB for seeds 1 to 5 against 51.5 to 59.3 dB predicted, code margin 6 to 7; slow code choices as in TR2-slow |
+| TR2-fast | `signoff sim signoff/quadmix.toml trim --corner fast`, seeds 1 to 5 | 11d3a6e | IRR 47.6, 46.2, 51.4, 46.3 and 45.7 dB; code margin 6 to 7 |
+| V3-slow | `signoff sim signoff/quadmix.toml vce --corner slow --at vdd=2.375 --at temp=-40` | 11d3a6e | largest VCE 1.34 V on the LO output follower Q15[1]; smallest quad VCE 0.66 V |
+| W3-slow | `signoff sim signoff/quadmix.toml wake --corner slow --samples 0` | 11d3a6e | wake-up 102.3 ns, 3285 CPU s with up to eight other simulations beside it |
+| TS2-typ | `signoff sim signoff/quadmix.toml trimstep --corner typ`, stopped by hand after 18 of its 31 runs, for lack of time; the steps computed from those runs' waveforms with quadmix.trim | 11d3a6e | gain trim codes 0 to 8: steps 1.244% falling to 1.098%, each with -0.162 deg; phase trim codes 0 to 9: steps 0.47 to 0.74 deg, rising towards mid-scale, with under 0.06% of gain; half-step IRR 45.9 dB from the worst steps found (gain 0 to 1, phase 8 to 9) |
