@@ -6,16 +6,20 @@ export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
 XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set undo_type memory'
-CELLS := qm_core qm_bias qm_ppf qm_ifbuf qm_lshift
-NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/trim_decoder.spice build/cosim/trim_decoder.vvp
+CELLS := qm_core qm_bias qm_ppf qm_ifbuf qm_lshift qm_tapdrive
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/trim_decoder.spice build/cosim/trim_decoder_drive.inc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON := python3
 
-.PHONY: all netlists sim test logic check clean
+.PHONY: all netlists devices sim settling test logic check clean
 
 all: netlists
 
 netlists: $(NETLISTS)
+
+# MOS, HBT and resistors that every 5 GHz transient carries
+devices: $(CELLS:%=build/netlist/%.spice)
+	$(PYTHON) tools/devices.py qm_analog spice/qm_analog.spice $^
 
 # LEAF CELLS
 build/netlist/%.spice: cells/%.sch tools/subckt.py
@@ -24,31 +28,56 @@ build/netlist/%.spice: cells/%.sch tools/subckt.py
 	$(PYTHON) tools/subckt.py build/xschem/$*.spice $@
 
 # TRIM DECODER
-build/netlist/trim_decoder.spice: rtl/trim_decoder.sv rtl/synth.tcl rtl/spice_netlist.py
-	@mkdir -p build/synth build/netlist
-	yosys -q -c rtl/synth.tcl > build/synth/yosys.log 2>&1
-	$(PYTHON) rtl/spice_netlist.py build/synth/trim_decoder.json $@
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CELL_MODELS := build/cosim/sg13g2_stdcell.v build/cosim/sg13g2_udp.v
 
-# DECODER RTL FOR d_cosim
-# The signal benches run the decoder's RTL in Icarus inside ngspice, since its cells and the
-# 17 shifters cost three quarters of a transistor run.
-build/cosim/trim_decoder.vvp: benches/trim_decoder_cosim.sv rtl/trim_decoder.sv
+build/synth/trim_decoder.json build/synth/trim_decoder.v &: rtl/trim_decoder.sv rtl/synth.tcl
+	@mkdir -p build/synth
+	yosys -q -c rtl/synth.tcl > build/synth/yosys.log 2>&1
+
+build/netlist/trim_decoder.spice: build/synth/trim_decoder.json rtl/spice_netlist.py
+	@mkdir -p build/netlist
+	$(PYTHON) rtl/spice_netlist.py $< $@
+
+# GATE-LEVEL DECODER FOR d_cosim
+# Icarus cannot take the kit's specify blocks, so the cell models are copied without them.
+build/cosim/sg13g2_stdcell.v: $(STDCELL)/verilog/sg13g2_stdcell.v
 	@mkdir -p build/cosim
-	iverilog -g2012 -o $@ $^
+	sed '/^\s*specify\b/,/^\s*endspecify\b/d' $< > $@
+
+build/cosim/sg13g2_udp.v: $(STDCELL)/verilog/sg13g2_udp.v
+	@mkdir -p build/cosim
+	cp $< $@
+
+build/cosim/trim_decoder.vvp: benches/trim_decoder_cosim.sv build/synth/trim_decoder.v $(CELL_MODELS)
+	iverilog -g2012 -s trim_decoder_cosim -o $@ $^
+
+# benches/cosim.inc includes this, so a deck stops at once when the decoder is not built.
+build/cosim/trim_decoder_drive.inc: build/synth/trim_decoder.json rtl/output_drive.py build/cosim/trim_decoder.vvp
+	$(PYTHON) rtl/output_drive.py $< $@
 
 # CHECKS
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-logic:
+logic: build/synth/trim_decoder.v $(CELL_MODELS)
 	@mkdir -p build/logic
-	iverilog -g2012 -o build/logic/trim_decoder_tb.vvp tests/logic/trim_decoder_tb.sv rtl/trim_decoder.sv
-	vvp -n build/logic/trim_decoder_tb.vvp
+	iverilog -g2012 -s trim_decoder_tb -o build/logic/rtl.vvp tests/logic/trim_decoder_tb.sv rtl/trim_decoder.sv
+	vvp -n build/logic/rtl.vvp
+	iverilog -g2012 -s trim_decoder_tb -o build/logic/gates.vvp tests/logic/trim_decoder_tb.sv $^
+	vvp -n build/logic/gates.vvp
 
 sim: netlists
-	signoff sim signoff/quadmix.toml mix --corner typ
+	signoff sim signoff/quadmix.toml mix --corner typ --samples 0
 
-check: netlists test logic
+# SETTLING RECORD
+# Not part of check: four 600 ns runs, for doc/settling.md
+settling: netlists
+	signoff sim signoff/quadmix.toml settling --corner typ --samples 0
+	signoff sim signoff/quadmix.toml settling --corner slow --samples 0
+	$(PYTHON) tools/settling_plot.py doc/settling.png
+
+check: netlists devices test logic
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

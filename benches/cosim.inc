@@ -1,33 +1,61 @@
-* quadmix with the trim decoder and the level shifters' logic in d_cosim, for the signal benches
-* The decoder's RTL runs in Icarus. Bridges stand in for the 17 level shifters, so the core sees
-* the same levels with 1 ns edges. The wake, power-down and VCE benches use the transistor top level.
+* trim decoder as its gate-level netlist in Icarus, for decks that cannot afford its transistors
+* The drive include is written with the compiled decoder, so a deck that cannot find it stops here.
+.include $ROOT/build/cosim/trim_decoder_drive.inc
 
-.subckt quadmix_cosim vcc vddd vss rf_p rf_n lo_p lo_n if_p if_n pd
-+ gtrim3 gtrim2 gtrim1 gtrim0 ptrim3 ptrim2 ptrim1 ptrim0
+.subckt trim_decoder_cosim vddd vss pd gtrim[3] gtrim[2] gtrim[1] gtrim[0] ptrim[3] ptrim[2] ptrim[1] ptrim[0]
++ gsel[15] gsel[14] gsel[13] gsel[12] gsel[11] gsel[10] gsel[9] gsel[8]
++ gsel[7] gsel[6] gsel[5] gsel[4] gsel[3] gsel[2] gsel[1] gsel[0] pth[3] pth[2] pth[1] pth[0]
 
 * PIN RECEIVERS
-.model pin_receiver adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1e-10 fall_delay=1e-10
+* XSPICE vectors cannot name a node with brackets, so each code pin reaches its bridge through 1 ohm.
+rgtrim3 gtrim[3] gtrim3 1
+rgtrim2 gtrim[2] gtrim2 1
+rgtrim1 gtrim[1] gtrim1 1
+rgtrim0 gtrim[0] gtrim0 1
+rptrim3 ptrim[3] ptrim3 1
+rptrim2 ptrim[2] ptrim2 1
+rptrim1 ptrim[1] ptrim1 1
+rptrim0 ptrim[0] ptrim0 1
+.model pin_receiver adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p
 areceive [pd gtrim3 gtrim2 gtrim1 gtrim0 ptrim3 ptrim2 ptrim1 ptrim0]
 + [pd_d gtrim3_d gtrim2_d gtrim1_d gtrim0_d ptrim3_d ptrim2_d ptrim1_d ptrim0_d] pin_receiver
 
-* DECODER RTL
-.model decoder_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/trim_decoder.vvp"] delay=1e-12
+* GATE-LEVEL DECODER
+* The delay must be longer than the deck's largest time step. An output that Icarus reports less
+* than one delay before the end of an accepted step is scheduled as it is. One reported earlier
+* makes d_cosim cut the step back, and a rejected step around a pd edge then asks Icarus to go
+* back in time, which stops the run. 100 ps is also the intrinsic delay of a NOR4 at typical.
+.model decoder_gates d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/trim_decoder.vvp"] delay=100p
 adecoder [pd_d gtrim3_d gtrim2_d gtrim1_d gtrim0_d ptrim3_d ptrim2_d ptrim1_d ptrim0_d]
-+ [pd_hv_d pd_copy_d gsel_b_15_d gsel_b_14_d gsel_b_13_d gsel_b_12_d gsel_b_11_d gsel_b_10_d gsel_b_9_d gsel_b_8_d gsel_b_7_d gsel_b_6_d gsel_b_5_d gsel_b_4_d gsel_b_3_d gsel_b_2_d gsel_b_1_d gsel_b_0_d
-+ pth_14_d pth_13_d pth_12_d pth_11_d pth_10_d pth_9_d pth_8_d pth_7_d pth_6_d pth_5_d pth_4_d pth_3_d pth_2_d pth_1_d pth_0_d] decoder_rtl
++ [gsel15_b gsel14_b gsel13_b gsel12_b gsel11_b gsel10_b gsel9_b gsel8_b
++ gsel7_b gsel6_b gsel5_b gsel4_b gsel3_b gsel2_b gsel1_b gsel0_b pth3_b pth2_b pth1_b pth0_b] decoder_gates
 
-* LINE DRIVERS
-.model vcc_driver dac_bridge out_low=0 out_high={vdd} t_rise=1e-9 t_fall=1e-9
-.model vcc_inverting dac_bridge out_low={vdd} out_high=0 t_rise=1e-9 t_fall=1e-9
-.model vddd_driver dac_bridge out_low=0 out_high={vddd} t_rise=1e-9 t_fall=1e-9
-adrive_pd [pd_hv_d] [pd_hv] vcc_driver
-adrive_pd_b [pd_copy_d] [pd_hv_b] vcc_inverting
-adrive_vcc [gsel_b_15_d gsel_b_14_d gsel_b_13_d gsel_b_12_d gsel_b_11_d gsel_b_10_d gsel_b_9_d gsel_b_8_d gsel_b_7_d gsel_b_6_d gsel_b_5_d gsel_b_4_d gsel_b_3_d gsel_b_2_d gsel_b_1_d gsel_b_0_d]
-+ [gsel_b_15 gsel_b_14 gsel_b_13 gsel_b_12 gsel_b_11 gsel_b_10 gsel_b_9 gsel_b_8 gsel_b_7 gsel_b_6 gsel_b_5 gsel_b_4 gsel_b_3 gsel_b_2 gsel_b_1 gsel_b_0] vcc_driver
-adrive_vddd [pth_14_d pth_13_d pth_12_d pth_11_d pth_10_d pth_9_d pth_8_d pth_7_d pth_6_d pth_5_d pth_4_d pth_3_d pth_2_d pth_1_d pth_0_d]
-+ [pth_14 pth_13 pth_12 pth_11 pth_10 pth_9 pth_8 pth_7 pth_6 pth_5 pth_4 pth_3 pth_2 pth_1 pth_0] vddd_driver
-
-xanalog vcc vss rf_p rf_n lo_p lo_n if_p if_n pd_hv pd_hv_b
-+ gsel_b_15 gsel_b_14 gsel_b_13 gsel_b_12 gsel_b_11 gsel_b_10 gsel_b_9 gsel_b_8 gsel_b_7 gsel_b_6 gsel_b_5 gsel_b_4 gsel_b_3 gsel_b_2 gsel_b_1 gsel_b_0
-+ pth_14 pth_13 pth_12 pth_11 pth_10 pth_9 pth_8 pth_7 pth_6 pth_5 pth_4 pth_3 pth_2 pth_1 pth_0 qm_analog
-.ends quadmix_cosim
+* OUTPUT CELLS
+* The wrapper inverts every line, and so do these bridges. Until Icarus first reports, every gain
+* tap and phase bit reads as asserted.
+.model cell_output dac_bridge out_low={vddd} out_high=0 t_rise=50p t_fall=50p
+adrive [gsel15_b gsel14_b gsel13_b gsel12_b gsel11_b gsel10_b gsel9_b gsel8_b
++ gsel7_b gsel6_b gsel5_b gsel4_b gsel3_b gsel2_b gsel1_b gsel0_b pth3_b pth2_b pth1_b pth0_b]
++ [gsel15 gsel14 gsel13 gsel12 gsel11 gsel10 gsel9 gsel8 gsel7 gsel6 gsel5 gsel4 gsel3 gsel2 gsel1 gsel0
++ pth3 pth2 pth1 pth0] cell_output
+rgsel15 gsel15 gsel[15] {trim_decoder_rout_gsel15}
+rgsel14 gsel14 gsel[14] {trim_decoder_rout_gsel14}
+rgsel13 gsel13 gsel[13] {trim_decoder_rout_gsel13}
+rgsel12 gsel12 gsel[12] {trim_decoder_rout_gsel12}
+rgsel11 gsel11 gsel[11] {trim_decoder_rout_gsel11}
+rgsel10 gsel10 gsel[10] {trim_decoder_rout_gsel10}
+rgsel9 gsel9 gsel[9] {trim_decoder_rout_gsel9}
+rgsel8 gsel8 gsel[8] {trim_decoder_rout_gsel8}
+rgsel7 gsel7 gsel[7] {trim_decoder_rout_gsel7}
+rgsel6 gsel6 gsel[6] {trim_decoder_rout_gsel6}
+rgsel5 gsel5 gsel[5] {trim_decoder_rout_gsel5}
+rgsel4 gsel4 gsel[4] {trim_decoder_rout_gsel4}
+rgsel3 gsel3 gsel[3] {trim_decoder_rout_gsel3}
+rgsel2 gsel2 gsel[2] {trim_decoder_rout_gsel2}
+rgsel1 gsel1 gsel[1] {trim_decoder_rout_gsel1}
+rgsel0 gsel0 gsel[0] {trim_decoder_rout_gsel0}
+rpth3 pth3 pth[3] {trim_decoder_rout_pth3}
+rpth2 pth2 pth[2] {trim_decoder_rout_pth2}
+rpth1 pth1 pth[1] {trim_decoder_rout_pth1}
+rpth0 pth0 pth[0] {trim_decoder_rout_pth0}
+.ends trim_decoder_cosim

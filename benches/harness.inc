@@ -17,14 +17,14 @@ vp3 p3_drive 0 {vddd*bit(pcode, 3)}
 vp2 p2_drive 0 {vddd*bit(pcode, 2)}
 vp1 p1_drive 0 {vddd*bit(pcode, 1)}
 vp0 p0_drive 0 {vddd*bit(pcode, 0)}
-rg3 g3_drive gtrim3 1k
-rg2 g2_drive gtrim2 1k
-rg1 g1_drive gtrim1 1k
-rg0 g0_drive gtrim0 1k
-rp3 p3_drive ptrim3 1k
-rp2 p2_drive ptrim2 1k
-rp1 p1_drive ptrim1 1k
-rp0 p0_drive ptrim0 1k
+rg3 g3_drive gtrim[3] 1k
+rg2 g2_drive gtrim[2] 1k
+rg1 g1_drive gtrim[1] 1k
+rg0 g0_drive gtrim[0] 1k
+rp3 p3_drive ptrim[3] 1k
+rp2 p2_drive ptrim[2] 1k
+rp1 p1_drive ptrim[1] 1k
+rp0 p0_drive ptrim[0] 1k
 
 * LO FROM 100 OHM DIFFERENTIAL
 * The deck sets loamp, the open-circuit peak: 0.8944 V is 0 dBm available.

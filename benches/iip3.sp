@@ -1,10 +1,10 @@
 * quadmix iip3 bench: two tones at 5.200 and 5.205 GHz, -25 dBm available each
 .include ../spice/qm_analog.spice
-.include cosim.inc
+.include dut.inc
 .include harness.inc
 
-* DEVICE, DECODER AS RTL
-xdut vcc vddd 0 rf_p rf_n lo_p lo_n if_p if_n pd gtrim3 gtrim2 gtrim1 gtrim0 ptrim3 ptrim2 ptrim1 ptrim0 quadmix_cosim
+* DEVICE, DECODER IN d_cosim
+xdut vcc vddd 0 rf_p rf_n lo_p lo_n if_p if_n pd gtrim[3] gtrim[2] gtrim[1] gtrim[0] ptrim[3] ptrim[2] ptrim[1] ptrim[0] quadmix_cosim
 
 * RF, TWO TONES FROM 100 OHM DIFFERENTIAL
 .param loamp=0.8944 gcode=8 pcode=8 pdhigh=0 release=1 reassert=2 toneamp=0.05030
@@ -19,8 +19,8 @@ rrfn rf_n2 rf_n 50
 set wr_singlescale
 set wr_vecnames
 save v(if_p) v(if_n)
-* 180 ns to settle, then 200 ns, whole periods of 25, 30, 35 and 40 MHz
-tran 5p 380n 0 5p
+* Two 200 ns windows from 400 ns, whole periods of 25, 30, 35 and 40 MHz
+tran 10p 800n 0 10p
 wrdata iip3.txt v(if_p) v(if_n)
 .endc
 .end

@@ -40,10 +40,12 @@ meas tran out_vddd0 find v(out) at=90n
 meas tran out_b_vddd0 find v(out_b) at=90n
 
 * DELAYS
-meas tran t_out_rise trig v(in) val=$&in_half rise=1 targ v(out) val=$&out_half rise=2
-meas tran t_out_b_fall trig v(in) val=$&in_half rise=1 targ v(out_b) val=$&out_half fall=1
-meas tran t_out_fall trig v(in) val=$&in_half fall=1 targ v(out) val=$&out_half fall=2
-meas tran t_out_b_rise trig v(in) val=$&in_half fall=1 targ v(out_b) val=$&out_half rise=2
+* Each edge is looked for after its own input edge, since the power-up order decides how many
+* edges the outputs make before the pulse.
+meas tran t_out_rise trig v(in) val=$&in_half rise=1 targ v(out) val=$&out_half rise=1 td=200n
+meas tran t_out_b_fall trig v(in) val=$&in_half rise=1 targ v(out_b) val=$&out_half fall=1 td=200n
+meas tran t_out_fall trig v(in) val=$&in_half fall=1 targ v(out) val=$&out_half fall=1 td=300n
+meas tran t_out_b_rise trig v(in) val=$&in_half fall=1 targ v(out_b) val=$&out_half rise=1 td=300n
 
 * STATIC CURRENT
 * Windows end each state, after the 50 fF loads and the latch have settled.

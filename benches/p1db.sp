@@ -1,10 +1,10 @@
 * quadmix p1db bench: input 1 dB compression from one run of stepped RF amplitude
 .include ../spice/qm_analog.spice
-.include cosim.inc
+.include dut.inc
 .include harness.inc
 
-* DEVICE, DECODER AS RTL
-xdut vcc vddd 0 rf_p rf_n lo_p lo_n if_p if_n pd gtrim3 gtrim2 gtrim1 gtrim0 ptrim3 ptrim2 ptrim1 ptrim0 quadmix_cosim
+* DEVICE, DECODER IN d_cosim
+xdut vcc vddd 0 rf_p rf_n lo_p lo_n if_p if_n pd gtrim[3] gtrim[2] gtrim[1] gtrim[0] ptrim[3] ptrim[2] ptrim[1] ptrim[0] quadmix_cosim
 
 * RF FROM 100 OHM DIFFERENTIAL, STEPPED
 * Each step is 73.3 ns: 40 ns to settle, then one IF period measured. The envelope is the

@@ -1,9 +1,10 @@
 * quadmix pd bench: power-down current of vcc and vddd, from a transient
-.include ../spice/quadmix.spice
+.include ../spice/qm_analog.spice
+.include dut.inc
 .include harness.inc
 
-* DEVICE, ALL TRANSISTORS
-xdut vcc vddd 0 rf_p rf_n lo_p lo_n if_p if_n pd gtrim3 gtrim2 gtrim1 gtrim0 ptrim3 ptrim2 ptrim1 ptrim0 quadmix
+* DEVICE, DECODER IN d_cosim
+xdut vcc vddd 0 rf_p rf_n lo_p lo_n if_p if_n pd gtrim[3] gtrim[2] gtrim[1] gtrim[0] ptrim[3] ptrim[2] ptrim[1] ptrim[0] quadmix_cosim
 
 .param gcode=8 pcode=8 pdhigh=1 release=1 reassert=2 loamp=0
 vrfp rf_source_p 0 0

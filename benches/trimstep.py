@@ -1,60 +1,65 @@
-"""Gain and phase steps of each trim over all 16 codes at typical, the other trim at mid-scale."""
+"""Trim steps at typical: both trims stepped together over all 16 codes, and each alone by one code at mid-scale."""
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from quadmix.bench import QUAD_NODES, quad_phasors, report
-from quadmix.measure import read_waves
+from quadmix.bench import QUAD_NODES, quad_errors_agreed, quad_phasors, report
+from quadmix.measure import lowest, read_waves, signal
 from quadmix.spicerun import deck, given, rf_tone, run
-from quadmix.trim import CODES, MID_CODE, half_step_irr_db, quad_errors
+from quadmix.trim import CODES, MID_CODE, joint_half_step_irr_db, trim_step
 
-END = 100e-9
-# A 10 ps step: its error is common to adjacent codes, and the steps are differences
+END = 135e-9  # four IF periods after the low-pass's first LO period
 STIMULUS = rf_tone() + "\n.param frf=5.2e9 rfamp=0.02828 loamp=0.8944 pdhigh=0 release=1 reassert=2"
+CORE = "xdut.xanalog.xcore"
+FOLLOWERS = {"ip": 3, "in": 2, "qp": 1, "qn": 0}  # branch -> XQ15 bit
+WORKERS = 3
 
 folder = Path(given("DIR"))
 header = Path(given("HEADER")).read_text()
-
-# SWEEPS
-# One run a code pair, because the decoder's d_cosim keeps no state across a reset. The two
-# sweeps run side by side, each ngspice on one thread, to halve the bench's wall time.
+currents = " ".join(f"@q.{CORE}.xq15[{bit}].qnpn13g2[{part}]" for bit in FOLLOWERS.values() for part in ("ic", "ib"))
+sums = "\n".join(f"let follower_{branch} = @q.{CORE}.xq15[{bit}].qnpn13g2[ic] + @q.{CORE}.xq15[{bit}].qnpn13g2[ib]"
+                 for branch, bit in FOLLOWERS.items())
 saved = " ".join(QUAD_NODES)
+written = saved + " " + " ".join(f"follower_{branch}" for branch in FOLLOWERS)
 
 
-def sweep(pairs):
-    found = {}
-    for gain_code, phase_code in pairs:
-        name = f"code_g{gain_code}_p{phase_code}"
-        body = "\n".join([STIMULUS, f".param gcode={gain_code} pcode={phase_code}"])
-        control = f"save {saved}\ntran 10p {END} 0 10p\nwrdata {name}.txt {saved}"
-        run(deck(f"trim step, gain code {gain_code}, phase code {phase_code}", header, body, control), name, folder)
-        found[gain_code, phase_code] = quad_errors(*quad_phasors(read_waves(folder / f"{name}.txt"), END))
-    return found
+def simulate(codes):
+    # One run a code pair, because d_cosim keeps no state across a reset
+    gain_code, phase_code = codes
+    name = f"code_g{gain_code}_p{phase_code}"
+    body = "\n".join([STIMULUS, f".param gcode={gain_code} pcode={phase_code}"])
+    control = f"save {saved} {currents}\ntran 10p {END} 0 10p\n{sums}\nwrdata {name}.txt {written}"
+    run(deck(f"trim step, gain code {gain_code}, phase code {phase_code}", header, body, control), name, folder)
+    record = read_waves(folder / f"{name}.txt")
+    least = min(lowest(record["time"], signal(record, f"follower_{branch}"), END - 100e-9, END) for branch in FOLLOWERS)
+    return quad_errors_agreed(quad_phasors(record, END)), least
 
 
-gain_pairs = [(code, MID_CODE) for code in range(CODES)]
-phase_pairs = [(MID_CODE, code) for code in range(CODES) if code != MID_CODE]
-with ThreadPoolExecutor(max_workers=2) as pool:
-    sweeps = [pool.submit(sweep, pairs) for pairs in (gain_pairs, phase_pairs)]
-    errors = {}
-    for future in sweeps:
-        errors.update(future.result())
+pairs = [(code, code) for code in range(CODES)] + [(MID_CODE + 1, MID_CODE), (MID_CODE, MID_CODE + 1)]
+with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    results = dict(zip(pairs, pool.map(simulate, pairs)))
 
-for trim, key in ("gain", lambda code: (code, MID_CODE)), ("phase", lambda code: (MID_CODE, code)):
-    for code in range(CODES):
-        g, phi = errors[key(code)]
-        print(f"{trim} code {code:2d}: g = {g:.5f}, phase error = {phi:+.3f} deg")
+for code in range(CODES):
+    (g, phi), least = results[code, code]
+    print(f"codes {code:2d}: g = {g:.5f}, phase error = {phi:+.3f} deg, least LO output-follower current {1e3 * least:.3f} mA")
+
+for trim, key in ("gain", (MID_CODE + 1, MID_CODE)), ("phase", (MID_CODE, MID_CODE + 1)):
+    step = trim_step(results[MID_CODE, MID_CODE][0], results[key][0], 1)
+    print(f"{trim} trim at mid-scale: {100 * step.gain:+.3f} % and {step.phase:+.3f} deg a code")
 
 # HALF STEPS
-gain_curve = [[errors[code, MID_CODE][part] for code in range(CODES)] for part in (0, 1)]
-phase_curve = [[errors[MID_CODE, code][part] for code in range(CODES)] for part in (0, 1)]
-result = half_step_irr_db(gain_curve, phase_curve)
-print(f"worst gain-trim step: {100 * result.worst_gain_step.gain:+.3f} %, {result.worst_gain_step.phase:+.3f} deg")
-print(f"worst phase-trim step: {100 * result.worst_phase_step.gain:+.3f} %, {result.worst_phase_step.phase:+.3f} deg")
+joint = [[results[code, code][0][part] for code in range(CODES)] for part in (0, 1)]
+result = joint_half_step_irr_db(joint, results[MID_CODE, MID_CODE][0], results[MID_CODE + 1, MID_CODE][0],
+                                 results[MID_CODE, MID_CODE + 1][0])
+print("gain trim share of each step:", " ".join(f"{share:.2f}" for share in result.gain_steps))
+print("phase trim share of each step:", " ".join(f"{share:.2f}" for share in result.phase_steps))
+print(f"worst pair: codes {result.worst_pair} and {result.worst_pair + 1}")
 report("half_step_irr_db", result.irr_db)
 report("gain_step_pct", 100 * abs(result.worst_gain_step.gain))
 report("phase_step_deg", abs(result.worst_phase_step.phase))
 report("gain_monotonic", int(result.gain_monotonic))
 report("phase_monotonic", int(result.phase_monotonic))
+for code in range(CODES):
+    report(f"lo_output_min_ma_p{code}", 1e3 * results[code, code][1])

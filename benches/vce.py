@@ -31,7 +31,7 @@ if not probes:
     raise SystemExit("no npn13G2 found in the cells")
 vectors = sorted({f"v({node})" for pair in probes.values() for node in pair if node != "0"})
 control = "\n".join([f"save {' '.join(vectors)}", f"tran 10p {END} 0 5p", f"wrdata vce.txt {' '.join(vectors)}"])
-run(deck("VCE of every HBT", header, STIMULUS, control, rtl=False), "vce", folder)
+run(deck("VCE of every HBT", header, STIMULUS, control), "vce", folder)
 
 record = read_waves(folder / "vce.txt")
 time = record["time"]

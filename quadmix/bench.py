@@ -1,8 +1,11 @@
 """Helpers shared by the bench posts: the run folder, differential vectors and figure lines."""
+import math
 import os
 from pathlib import Path
 
-from quadmix.measure import read_waves, signal
+import numpy as np
+
+from quadmix.measure import if_readings, read_waves, signal
 
 IF_FREQUENCY = 30e6
 LO_FREQUENCY = 5.17e9
@@ -28,22 +31,36 @@ def report(name, value):
 
 
 QUAD_NODES = ("v(xdut.xanalog.iout_p)", "v(xdut.xanalog.iout_n)", "v(xdut.xanalog.qout_p)", "v(xdut.xanalog.qout_n)")
+QUAD_RESIDUE = 1e-4  # share of the I amplitude below which a second difference is residue
+PHASE_AGREEMENT_DEG = 0.05
+GAIN_AGREEMENT_DB = 0.05
 
 
-def quad_phasors(record, end, tolerance_share=0.002):
-    """I and Q phasors of the IF tone at the quad collectors, each settled over two IF periods."""
-    from quadmix.measure import settled_tone, tone
+def quad_phasors(record, end):
+    """Successive readings of the I and Q phasors of the IF tone at the quad collectors.
 
+    Returns a list of (I, Q) pairs, latest last, each low-passed and extrapolated over three
+    IF periods; quad_errors_agreed turns them into one (g, phi).
+    """
     time = record["time"]
-    phasors = []
-    for positive, negative in ("iout_p", "iout_n"), ("qout_p", "qout_n"):
-        value = differential(record, f"xdut.xanalog.{positive}", f"xdut.xanalog.{negative}")
-        rough = abs(tone(time, value, IF_FREQUENCY, end - 1 / IF_FREQUENCY, 1))
-        phasors.append(settled_tone(time, value, IF_FREQUENCY, end, 1, tolerance_share * rough))
-    return phasors
+    sides = [differential(record, f"xdut.xanalog.{positive}", f"xdut.xanalog.{negative}")
+             for positive, negative in (("iout_p", "iout_n"), ("qout_p", "qout_n"))]
+    scale = max(float(np.ptp(side)) for side in sides) / 2
+    readings = [if_readings(time, side, IF_FREQUENCY, end, LO_FREQUENCY, QUAD_RESIDUE * scale) for side in sides]
+    return list(zip(*readings))
 
 
-def if_phasor(record, end, tolerance):
-    from quadmix.measure import settled_tone
+def quad_errors_agreed(readings):
+    """(g, phi) of the last reading, once two successive readings agree."""
+    from quadmix.measure import agreed
+    from quadmix.trim import quad_errors
 
-    return settled_tone(record["time"], differential(record, "if_p", "if_n"), IF_FREQUENCY, end, 1, tolerance)
+    errors = [quad_errors(i_phasor, q_phasor) for i_phasor, q_phasor in readings]
+    g = agreed([20 * math.log10(g) for g, _ in errors], GAIN_AGREEMENT_DB, "I/Q gain ratio")
+    phi = agreed([phi for _, phi in errors], PHASE_AGREEMENT_DEG, "I/Q phase error")
+    return 10 ** (g / 20), phi
+
+
+def if_readings_at(record, end, floor):
+    """Two successive readings of the IF output tone before end, low-passed and extrapolated."""
+    return if_readings(record["time"], differential(record, "if_p", "if_n"), IF_FREQUENCY, end, LO_FREQUENCY, floor)

@@ -236,6 +236,81 @@ def settled_tone(time, value, frequency, end, cycles, tolerance):
     return later
 
 
+def lo_lowpass(time, value, lo_frequency, points=64):
+    """Moving average over exactly one LO period, on a uniform resample of the record.
+
+    It nulls the LO and all its harmonics, and leaves the sum products 40 dB or more down.
+    Returns the resampled times and the averaged values; each average covers the period that
+    ends at its time.
+    """
+    time, value = _record(time, value)
+    lo_frequency = _positive(lo_frequency, "LO frequency")
+    if points != int(points) or points < 8:
+        raise MeasurementError(f"points must be a whole number of at least 8, got {points}")
+    step = 1 / lo_frequency / points
+    count = math.floor((time[-1] - time[0]) / step + 1e-9) + 1
+    if count <= points:
+        raise MeasurementError(f"record of {time[-1] - time[0]:.6g} s is shorter than one LO period")
+
+    uniform = time[0] + step * np.arange(count)
+    resampled = np.interp(uniform, time, value)
+    # Trapezoids over exactly one period
+    running = np.concatenate(([0.0], np.cumsum((resampled[1:] + resampled[:-1]) / 2)))
+    averaged = (running[points:] - running[:-points]) / points
+    return uniform[points:], averaged
+
+
+def lowpass_response(frequency, lo_frequency):
+    """The moving average's complex response at frequency, to be divided out of a phasor."""
+    frequency = _positive(frequency, "frequency")
+    theta = 2 * math.pi * frequency / _positive(lo_frequency, "LO frequency")
+    return (1 - np.exp(-1j * theta)) / (1j * theta)
+
+
+def _extrapolated(first, second, third, floor):
+    # Aitken's limit of a geometric decay, X = (X1*X3 - X2^2)/(X1 + X3 - 2*X2). A settled
+    # record leaves the denominator at the residue level, and the plain reading is taken.
+    denominator = first + third - 2 * second
+    if abs(denominator) <= floor:
+        return third
+    return (first * third - second ** 2) / denominator
+
+
+def if_readings(time, value, frequency, end, lo_frequency, floor, count=2):
+    """count successive readings of the IF tone that ends at end, latest last.
+
+    The record is low-passed over one LO period first. Each reading extrapolates three
+    successive IF periods, removing the slowest decaying mode, so count readings span
+    count + 2 periods. floor is the amplitude below which a second difference counts as
+    residue, where the plain last period is read instead.
+    """
+    frequency = _positive(frequency, "frequency")
+    end = _number(end, "end")
+    floor = _positive(floor, "floor")
+    if count != int(count) or count < 1:
+        raise MeasurementError(f"count must be a whole number of at least 1, got {count}")
+    smooth_time, smooth = lo_lowpass(time, value, lo_frequency)
+    response = lowpass_response(frequency, lo_frequency)
+
+    period = 1 / frequency
+    periods = [tone(smooth_time, smooth, frequency, end - (count + 2 - k) * period, 1) / response
+               for k in range(count + 2)]
+    return [_extrapolated(*periods[k:k + 3], floor) for k in range(count)]
+
+
+def agreed(readings, tolerance, name):
+    """The last of successive figures, once the last two agree within tolerance."""
+    readings = [_number(reading, name) for reading in readings]
+    if len(readings) < 2:
+        raise MeasurementError(f"{name}: two successive readings needed, got {len(readings)}")
+    tolerance = _positive(tolerance, "tolerance")
+    change = abs(readings[-1] - readings[-2])
+    if change > tolerance:
+        raise NotSettled(f"{name}: successive readings {readings[-2]:.4g} and {readings[-1]:.4g} "
+                         f"differ by {change:.3g}, over {tolerance:g}")
+    return readings[-1]
+
+
 # FIGURES
 
 def gain_db(output_amplitude, input_amplitude):
@@ -336,6 +411,32 @@ def iip3_dbm(input_dbm_per_tone, fundamental_amplitudes, im3_amplitudes):
         raise MeasurementError(
             f"two fundamentals and two IM3 products needed, got {fundamentals.size} and {products.size}")
     return power + 10 * math.log10(fundamentals.min() / products.max())
+
+
+def iip3_windows(time, value, input_dbm_per_tone, tones, edges):
+    """IIP3 read in each window between successive edges, from IF tones at f1 < f2.
+
+    The third-order products sit at 2*f1 - f2 and 2*f2 - f1. Every window must hold whole
+    periods of all four, so that each leaks nothing into the others' bins.
+    """
+    first, second = (_positive(frequency, "tone frequency") for frequency in tones)
+    if not first < second:
+        raise MeasurementError(f"tones must rise, got {first:.6g} and {second:.6g} Hz")
+    edges = [_number(edge, "window edge") for edge in edges]
+    if len(edges) < 2 or any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+        raise MeasurementError(f"window edges must rise and be at least two, got {edges}")
+    readings = []
+    for start, stop in zip(edges, edges[1:]):
+        def amplitude(frequency):
+            cycles = (stop - start) * frequency
+            if abs(cycles - round(cycles)) > 1e-6:
+                raise MeasurementError(f"{stop - start:.6g} s is not whole periods of {frequency:.6g} Hz")
+            return abs(tone(time, value, frequency, start, round(cycles)))
+
+        fundamentals = [amplitude(first), amplitude(second)]
+        products = [amplitude(2 * first - second), amplitude(2 * second - first)]
+        readings.append(iip3_dbm(input_dbm_per_tone, fundamentals, products))
+    return readings
 
 
 # ENVELOPE AND TIMING

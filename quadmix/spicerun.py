@@ -8,11 +8,13 @@ ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "quadmix.spice"
 ANALOG = ROOT / "spice" / "qm_analog.spice"
 COSIM = ROOT / "benches" / "cosim.inc"
+DUT = ROOT / "benches" / "dut.inc"
 HARNESS = ROOT / "benches" / "harness.inc"
-PINS = "vcc vddd 0 rf_p rf_n lo_p lo_n if_p if_n pd gtrim3 gtrim2 gtrim1 gtrim0 ptrim3 ptrim2 ptrim1 ptrim0"
+PINS = "vcc vddd 0 rf_p rf_n lo_p lo_n if_p if_n pd gtrim[3] gtrim[2] gtrim[1] gtrim[0] ptrim[3] ptrim[2] ptrim[1] ptrim[0]"
 
 FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-                     r"no such vector|unable to open|undefined parameter", re.I | re.M)
+                     r"no such vector|unable to open|undefined parameter|mismatched XSPICE/co-simulator", re.I | re.M)
+DECODER = ROOT / "build" / "cosim" / "trim_decoder.vvp"
 
 
 class SimulationFailed(RuntimeError):
@@ -26,16 +28,14 @@ def given(name):
     return value
 
 
-def deck(title, header, body, control, rtl=True):
-    """A whole deck: header, the listed cells, the top level, the harness and the stimulus.
-
-    With rtl, the decoder runs as RTL in d_cosim, as in the signal decks; else all is transistors.
-    """
+def deck(title, header, body, control):
+    """A whole deck: header, the listed cells, the top level with the decoder in d_cosim, the harness and the stimulus."""
     cells = Path(given("NETLIST")).read_text()
-    if rtl:
-        top = [f".include {ANALOG}", COSIM.read_text().replace("$ROOT", str(ROOT)), f"xdut {PINS} quadmix_cosim"]
-    else:
-        top = [f".include {TOP}", f"xdut {PINS} quadmix"]
+    # A d_cosim that cannot open its file runs on with every output at 0, or hangs
+    if not DECODER.is_file():
+        raise SimulationFailed(f"{DECODER} is not built: run make netlists")
+    top = [f".include {ANALOG}", DUT.read_text().replace(".include cosim.inc", ""),
+           COSIM.read_text().replace("$ROOT", str(ROOT)), f"xdut {PINS} quadmix_cosim"]
     parts = [f"* {title}", header, cells, *top, f".include {HARNESS}", body,
              ".control", "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end"]
     return "\n".join(parts) + "\n"
@@ -54,13 +54,13 @@ def run(text, name, folder):
     return log
 
 
-def wanted_then_image(amplitude_parameter="rfamp", switch="250n"):
-    """RF from 100 ohm: the wanted tone, then from switch the image tone at the same level."""
+def image_then_wanted(switch="200n"):
+    """RF from 100 ohm: the image tone, then from switch the wanted tone at the same level (as benches/mix.sp)."""
     tones = "(v(wanted_on)*sin({2*pi*5.2e9}*time) + (1-v(wanted_on))*sin({2*pi*5.14e9}*time))"
     return "\n".join([
-        f"vwanted wanted_on 0 pwl(0 1 {switch} 1 {{{switch}+1n}} 0)",
-        f"brfp rf_source_p 0 v = {{{amplitude_parameter}/2}}*{tones}",
-        f"brfn rf_source_n 0 v = {{-{amplitude_parameter}/2}}*{tones}",
+        f"vwanted wanted_on 0 pwl(0 0 {switch} 0 {{{switch}+1n}} 1)",
+        f"brfp rf_source_p 0 v = {{rfamp/2}}*{tones}",
+        f"brfn rf_source_n 0 v = {{-rfamp/2}}*{tones}",
         "rrfp rf_source_p rf_p 50",
         "rrfn rf_source_n rf_n 50",
     ])

@@ -39,20 +39,18 @@ class TrimStep(NamedTuple):
     phase: float  # change of phi, degrees
 
 
+# Each trim's step at mid-scale, nominal devices, typical (the trimstep bench prints them).
+# Mismatch moves a step by far less than the half code that rounding already allows.
+GAIN_TRIM_STEP = TrimStep(0.0110, -0.16)
+PHASE_TRIM_STEP = TrimStep(0.0005, 0.56)
+
+
 class TrimChoice(NamedTuple):
     gain_code: int
     phase_code: int
     irr_db: float  # predicted at the chosen codes
     gain_clamped: bool
     phase_clamped: bool
-
-
-class HalfStep(NamedTuple):
-    irr_db: float
-    worst_gain_step: TrimStep  # adjacent pair of the gain trim that leaves the most error
-    worst_phase_step: TrimStep  # the same for the phase trim
-    gain_monotonic: bool
-    phase_monotonic: bool
 
 
 # QUADRATURE ERRORS
@@ -165,35 +163,53 @@ def _half_irr(log_g, phase):
     return irr_formula(math.exp(log_g / 2), phase / 2)
 
 
-def _worst_step(log_steps, phase_steps):
-    index = min(range(len(log_steps)), key=lambda pair: _half_irr(log_steps[pair], phase_steps[pair]))
-    return float(log_steps[index]), float(phase_steps[index])
-
-
 def _monotonic(steps):
     return bool(np.all(steps > 0) or np.all(steps < 0))
 
 
-def half_step_irr_db(gain_curve, phase_curve, codes=CODES):
-    """IRR left by half the worst step of each trim together, with the worse of the two signs.
+class JointHalfStep(NamedTuple):
+    irr_db: float
+    worst_pair: int  # lower code of the adjacent pair that leaves the most error
+    gain_steps: tuple  # gain trim's share of each adjacent step, in mid-scale steps
+    phase_steps: tuple  # the same for the phase trim
+    worst_gain_step: TrimStep
+    worst_phase_step: TrimStep
+    gain_monotonic: bool
+    phase_monotonic: bool
 
-    gain_curve is (g by code, phi by code) over the gain trim with the phase trim at
-    mid-scale, and phase_curve the same over the phase trim. Each trim moves both errors,
-    so a step is a pair of changes. The worst step of a trim is the adjacent pair whose half
-    alone leaves the lowest IRR. The gain trim is monotonic when g moves one way at every
-    step, and the phase trim when phi does.
+
+def joint_half_step_irr_db(joint_curve, mid, gain_next, phase_next, codes=CODES):
+    """Half-step IRR from a sweep that steps both trims together, code k on both.
+
+    joint_curve is (g by code, phi by code) of that sweep. mid, gain_next and phase_next are
+    (g, phi) at mid-scale and with the gain or the phase trim one code up, which give each
+    trim's own step vector. Each adjacent joint step is split into multiples of those two
+    vectors, and the half step of a pair is half the longer diagonal of the cell that its two
+    parts span. A trim is monotonic when its share keeps one sign over all 15 pairs.
     """
-    gain_logs, gain_phases = _trim_curve(gain_curve, codes, "the gain trim's curve")
-    phase_logs, phase_phases = _trim_curve(phase_curve, codes, "the phase trim's curve")
-    gain_worst = _worst_step(gain_logs, gain_phases)
-    phase_worst = _worst_step(phase_logs, phase_phases)
+    logs, phases = _trim_curve(joint_curve, codes, "the joint sweep")
+    start = np.array(_error_pair(*mid))
+    gain_vector = np.array(_error_pair(*gain_next)) - start
+    phase_vector = np.array(_error_pair(*phase_next)) - start
+    basis = np.column_stack([gain_vector, phase_vector])
+    scale = np.abs(basis).max()
+    if scale == 0 or abs(np.linalg.det(basis)) < 1e-9 * scale ** 2:
+        raise MeasurementError("the two mid-scale steps move the errors along one line")
 
-    irr = min(_half_irr(gain_worst[0] + sign * phase_worst[0], gain_worst[1] + sign * phase_worst[1])
-              for sign in (1, -1))
-    return HalfStep(irr,
-                    TrimStep(math.expm1(gain_worst[0]), gain_worst[1]),
-                    TrimStep(math.expm1(phase_worst[0]), phase_worst[1]),
-                    _monotonic(gain_logs), _monotonic(phase_phases))
+    shares = np.linalg.solve(basis, np.vstack([logs, phases]))
+    worst = None
+    for pair in range(codes - 1):
+        gain_part = shares[0, pair] * gain_vector
+        phase_part = shares[1, pair] * phase_vector
+        irr = min(_half_irr(*(gain_part + sign * phase_part)) for sign in (1, -1))
+        if worst is None or irr < worst[0]:
+            worst = (irr, pair, gain_part, phase_part)
+
+    irr, pair, gain_part, phase_part = worst
+    return JointHalfStep(irr, pair, tuple(shares[0]), tuple(shares[1]),
+                         TrimStep(math.expm1(gain_part[0]), float(gain_part[1])),
+                         TrimStep(math.expm1(phase_part[0]), float(phase_part[1])),
+                         _monotonic(shares[0]), _monotonic(shares[1]))
 
 
 # TYPICAL HEADER

@@ -10,7 +10,8 @@ yosys abc -liberty $liberty
 yosys opt_clean -purge
 
 # TIES AND PORT BUFFERS
-# pd_o would otherwise be a bare wire from pd, which a SPICE subcircuit cannot express.
+# An output that is a bare wire from an input or a constant cannot be written as a SPICE
+# subcircuit, so such an output gets a buffer or a tie cell.
 yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 yosys insbuf -buf sg13g2_buf_1 A X
 yosys opt_clean -purge
@@ -21,3 +22,4 @@ yosys check -assert
 # does (output last), not as the kit's SPICE subcircuits, and it names no pins.
 yosys tee -o build/synth/trim_decoder.stat stat -liberty $liberty
 yosys write_json build/synth/trim_decoder.json
+yosys write_verilog -noattr build/synth/trim_decoder.v

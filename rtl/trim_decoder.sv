@@ -1,11 +1,10 @@
-// Decodes the gain and phase trim codes, with both outputs cleared in power-down.
+// Decodes the gain and phase trim codes, with every output held low in power-down.
 module trim_decoder (
     input  logic        pd,
     input  logic [3:0]  gtrim,
     input  logic [3:0]  ptrim,
     output logic [15:0] gsel,   // one-hot gain tap
-    output logic [14:0] pth,    // thermometer phase bank
-    output logic        pd_o
+    output logic [3:0]  pth     // binary phase bank
 );
 
     always_comb begin
@@ -13,11 +12,8 @@ module trim_decoder (
         pth  = '0;
         if (!pd) begin
             gsel[gtrim] = 1'b1;
-            for (int i = 0; i < 15; i++)
-                pth[i] = (ptrim > 4'(i));
+            pth = ptrim;
         end
     end
-
-    assign pd_o = pd;
 
 endmodule

@@ -296,3 +296,131 @@ def test_lowest_both_orders():
     assert lowest(time, falling[::-1], 0.5e-9, 1e-9) == pytest.approx(1.5e-3)
     with pytest.raises(MeasurementError):
         lowest(time, falling, 0.2e-9, 0.21e-9)
+
+
+# LOW-PASS AND EXTRAPOLATED READINGS
+
+from quadmix.measure import agreed, if_readings, lo_lowpass, lowpass_response  # noqa: E402
+
+LO = 5.17e9
+TRUE_IMAGE = 0.0178 * cmath.exp(0.7j)  # 35 dB under a wanted output of 1
+
+
+END = 4 / IF + 1e-9  # the low-pass output starts one LO period in
+
+
+def image_record(residues=True, decay=True, stop=140e-9, points=120000):
+    # Image tone, the filter's slow real mode (20% of the wanted output, 45 ns), and the
+    # LO and sum-product residues at -25 and -30 dBc of the wanted output.
+    time = uneven_time(stop, points, seed=3)
+    value = np.real(TRUE_IMAGE * np.exp(1j * OMEGA * time))
+    if decay:
+        value = value + 0.2 * np.exp(-time / 45e-9)
+    if residues:
+        value = value + 0.056 * np.cos(2 * math.pi * LO * time + 0.3)
+        value = value + 0.032 * np.cos(2 * math.pi * 10.31e9 * time + 1.1)
+    return time, value
+
+
+def test_lowpass_nulls_the_lo_and_keeps_the_if():
+    time = np.linspace(0, 100e-9, 50001)
+    value = np.cos(OMEGA * time) + np.cos(2 * math.pi * LO * time) + 0.5 * np.cos(4 * math.pi * LO * time)
+    smooth_time, smooth = lo_lowpass(time, value, LO)
+    start = 1 / IF
+    reading = tone(smooth_time, smooth, IF, start, 2) / lowpass_response(IF, LO)
+    assert reading == pytest.approx(1, abs=2e-4)
+
+
+def test_lowpass_response_divides_out_the_delay():
+    # Half an LO period of delay at 30 MHz is about 1 degree, which the response carries
+    response = lowpass_response(IF, LO)
+    assert abs(response) == pytest.approx(1, abs=1e-4)
+    assert math.degrees(cmath.phase(response)) == pytest.approx(-180 * IF / LO, rel=1e-3)
+
+
+def test_extrapolation_removes_decay_and_residues():
+    time, value = image_record()
+    first, second = if_readings(time, value, IF, END, LO, floor=1e-4)
+    for reading in first, second:
+        assert abs(reading - TRUE_IMAGE) < 0.01 * abs(TRUE_IMAGE)
+
+
+def test_plain_reading_would_miss_the_decay():
+    # Guards the test above: the decay alone moves one period's reading by far more than 1%
+    time, value = image_record(residues=False)
+    plain = tone(time, value, IF, END - 1 / IF, 1)
+    assert abs(plain - TRUE_IMAGE) > 0.1 * abs(TRUE_IMAGE)
+
+
+def test_settled_record_takes_the_plain_reading():
+    time, value = image_record(decay=False)
+    readings = if_readings(time, value, IF, END, LO, floor=1e-4)
+    for reading in readings:
+        assert abs(reading - TRUE_IMAGE) < 0.01 * abs(TRUE_IMAGE)
+
+
+def test_swapped_sign_is_seen():
+    time, value = image_record()
+    reading = if_readings(time, -value, IF, END, LO, floor=1e-4)[-1]
+    assert abs(reading + TRUE_IMAGE) < 0.01 * abs(TRUE_IMAGE)
+
+
+def test_readings_need_a_long_enough_record():
+    time, value = image_record()
+    with pytest.raises(MeasurementError):
+        if_readings(time, value, IF, END + 10e-9, LO, floor=1e-4)
+    with pytest.raises(MeasurementError):
+        if_readings(time, value, IF, END - 10e-9, LO, floor=1e-4)
+
+
+def test_agreed_both_orders():
+    assert agreed([40.0, 40.3], 0.5, "irr") == 40.3
+    assert agreed([40.3, 40.0], 0.5, "irr") == 40.0
+    with pytest.raises(NotSettled):
+        agreed([40.0, 40.6], 0.5, "irr")
+    with pytest.raises(NotSettled):
+        agreed([40.6, 40.0], 0.5, "irr")
+
+
+def test_agreed_garbled():
+    with pytest.raises(MeasurementError):
+        agreed([40.0], 0.5, "irr")
+    with pytest.raises(MeasurementError):
+        agreed([40.0, float("nan")], 0.5, "irr")
+
+
+# TWO-TONE RECORD
+
+from quadmix.measure import iip3_windows  # noqa: E402
+
+
+def two_tone(decay=0.0):
+    time = uneven_time(800e-9, points=40000, seed=5)
+    value = (0.1 * np.cos(2 * math.pi * 30e6 * time) + 0.1 * np.cos(2 * math.pi * 35e6 * time + 0.4)
+             + 1e-3 * np.cos(2 * math.pi * 25e6 * time + 1.0) + 2e-3 * np.cos(2 * math.pi * 40e6 * time - 0.5)
+             + decay * np.exp(-time / 60e-9))
+    return time, value
+
+
+def test_iip3_windows_known_products():
+    time, value = two_tone()
+    readings = iip3_windows(time, value, -25, (30e6, 35e6), (400e-9, 600e-9, 800e-9))
+    expected = -25 + 10 * math.log10(0.1 / 2e-3)
+    assert readings == pytest.approx([expected, expected], abs=0.01)
+
+
+def test_iip3_windows_with_a_decaying_term():
+    # A start-up tail that is gone by 400 ns leaves the late windows alone
+    time, value = two_tone(decay=0.3)
+    readings = iip3_windows(time, value, -25, (30e6, 35e6), (400e-9, 600e-9, 800e-9))
+    assert readings == pytest.approx([-25 + 10 * math.log10(50)] * 2, abs=0.05)
+
+
+def test_iip3_windows_garbled():
+    time, value = two_tone()
+    with pytest.raises(MeasurementError):
+        iip3_windows(time, value, -25, (35e6, 30e6), (400e-9, 600e-9))
+    with pytest.raises(MeasurementError):
+        iip3_windows(time, value, -25, (30e6, 35e6), (400e-9, 550e-9))
+    with pytest.raises(MeasurementError):
+        iip3_windows(time, value, -25, (30e6, 35e6), (400e-9,))

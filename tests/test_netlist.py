@@ -148,3 +148,28 @@ def test_break_keeps_other_lines():
     assert broken[2] == "XQ5 gate ref_break out vss npn13G2 Nx=2"
     assert broken[-3:] == ["vprobe ref_break ref dc 0 ac 1", "iinject 0 ref_break dc 0 ac 0", ".ends"]
     assert broken[:2] + broken[3:-3] == lines[:2] + lines[3:-1]
+
+
+# THE PROJECT'S OWN HIERARCHY
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILT = ROOT / "build" / "netlist"
+LEVELS = [ROOT / "spice" / "quadmix.spice", ROOT / "spice" / "qm_analog.spice", ROOT / "benches" / "dut.inc"]
+
+
+def test_every_instance_fits_its_subcircuit():
+    # A port added to a cell and not to the level above would shift every net after it
+    cells = sorted(BUILT.glob("*.spice"))
+    assert len(cells) >= 7, "run make netlists first"
+    netlist = {}
+    for path in cells + LEVELS:
+        netlist |= subcircuits(path.read_text())
+    checked = 0
+    for name, (ports, lines) in netlist.items():
+        for words in lines:
+            model = [word for word in words if "=" not in word][-1].lower()
+            if model in netlist:
+                nodes = [word for word in words[1:] if "=" not in word][:-1]
+                assert len(nodes) == len(netlist[model][0]), f"{words[0]} in {name}: {len(nodes)} nodes for {model}"
+                checked += 1
+    assert checked > 20

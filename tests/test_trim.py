@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from quadmix.measure import MeasurementError, irr_formula, irr_from_iq
-from quadmix.trim import (HeaderError, TrimStep, choose_codes, code_margin, half_step_irr_db, quad_errors,
+from quadmix.trim import (HeaderError, TrimStep, choose_codes, code_margin, joint_half_step_irr_db, quad_errors,
                           trim_step, typical_corner, typical_header)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -127,60 +127,77 @@ def test_code_margin():
 # TRIM STEPS
 
 CODE = np.arange(16)
-FLAT = np.zeros(16)
-GAIN_CURVE = (0.98 * 1.0133 ** (CODE - 8), 0.2 + FLAT)
-PHASE_CURVE = (0.98 + FLAT, 0.2 + 0.75 * (CODE - 8))
+GAIN_STEP = (math.log(1.0133), -0.16)  # log g and degrees a code
+PHASE_STEP = (math.log(1.0004), 0.56)
 
 
-def test_half_step_even_trims():
-    result = half_step_irr_db(GAIN_CURVE, PHASE_CURVE)
-    assert result.irr_db == pytest.approx(46.65, abs=0.01)
+def joint_sweep(gain_codes=CODE, phase_codes=CODE, start=(0.98, 0.2)):
+    log_g = math.log(start[0]) + GAIN_STEP[0] * (gain_codes - 8) + PHASE_STEP[0] * (phase_codes - 8)
+    phase = start[1] + GAIN_STEP[1] * (gain_codes - 8) + PHASE_STEP[1] * (phase_codes - 8)
+    return np.exp(log_g), phase
+
+
+def mid_points(start=(0.98, 0.2)):
+    mid = start
+    gain_next = (start[0] * math.exp(GAIN_STEP[0]), start[1] + GAIN_STEP[1])
+    phase_next = (start[0] * math.exp(PHASE_STEP[0]), start[1] + PHASE_STEP[1])
+    return mid, gain_next, phase_next
+
+
+def test_joint_half_step_even_trims():
+    result = joint_half_step_irr_db(joint_sweep(), *mid_points())
+    expected = min(irr_formula(math.exp((GAIN_STEP[0] + sign * PHASE_STEP[0]) / 2), (GAIN_STEP[1] + sign * PHASE_STEP[1]) / 2)
+                   for sign in (1, -1))
+    assert result.irr_db == pytest.approx(expected)
+    assert result.irr_db == pytest.approx(46.96, abs=0.01)  # the difference diagonal is the longer
     assert result.worst_gain_step.gain == pytest.approx(0.0133)
-    assert result.worst_phase_step.phase == pytest.approx(0.75)
+    assert result.worst_phase_step.phase == pytest.approx(0.56)
+    assert result.gain_steps == pytest.approx([1] * 15) and result.phase_steps == pytest.approx([1] * 15)
     assert result.gain_monotonic and result.phase_monotonic
 
 
-@pytest.mark.parametrize("cross", [-0.17, 0.17])
-def test_half_step_takes_the_worse_sign(cross):
-    gain_curve = (0.98 * 1.0112 ** (CODE - 8), 0.2 + cross * (CODE - 8))
-    phase_curve = (0.98 + FLAT, 0.2 + 0.626 * (CODE - 8))
-    result = half_step_irr_db(gain_curve, phase_curve)
-    assert result.irr_db == pytest.approx(irr_formula(1.0112 ** 0.5, (0.17 + 0.626) / 2))
-    assert result.irr_db == pytest.approx(47.03, abs=0.01)
-    assert result.worst_gain_step.phase == pytest.approx(cross)
-
-
 @pytest.mark.parametrize("pair", [0, 14])
-def test_half_step_picks_largest_step(pair):
-    phase = np.concatenate(([0.0], np.cumsum(np.where(np.arange(15) == pair, -1.18, -0.75))))
-    result = half_step_irr_db(GAIN_CURVE, (PHASE_CURVE[0], phase))
-    assert result.worst_phase_step.phase == pytest.approx(-1.18)
+def test_joint_half_step_picks_the_largest_pair(pair):
+    phase_codes = np.concatenate(([0.0], np.cumsum(np.where(np.arange(15) == pair, 2.0, 1.0))))
+    phase_codes = phase_codes - phase_codes[8] + 8
+    result = joint_half_step_irr_db(joint_sweep(phase_codes=phase_codes), *mid_points())
+    assert result.worst_pair == pair
+    assert result.worst_phase_step.phase == pytest.approx(2 * 0.56)
     assert result.phase_monotonic
 
 
-def test_half_step_swapped_codes():
-    gain = GAIN_CURVE[0].copy()
-    gain[[7, 8]] = gain[[8, 7]]
-    phase = PHASE_CURVE[1].copy()
-    phase[[7, 8]] = phase[[8, 7]]
-    result = half_step_irr_db((gain, GAIN_CURVE[1]), (PHASE_CURVE[0], phase))
-    assert not result.gain_monotonic and not result.phase_monotonic
+def test_joint_half_step_swapped_gain_taps():
+    # Taps 10 and 11 exchanged: the step 9 to 10 doubles and 10 to 11 turns back
+    gain_codes = CODE.copy()
+    gain_codes[[10, 11]] = gain_codes[[11, 10]]
+    result = joint_half_step_irr_db(joint_sweep(gain_codes=gain_codes), *mid_points())
+    assert not result.gain_monotonic and result.phase_monotonic
+    assert result.gain_steps[9] == pytest.approx(2) and result.gain_steps[10] == pytest.approx(-1)
     assert result.worst_gain_step.gain == pytest.approx(1.0133 ** 2 - 1)
-    assert abs(result.worst_phase_step.phase) == pytest.approx(1.5)
-    assert result.irr_db < 41
+    assert result.irr_db < 43
 
 
-def test_half_step_garbled():
+def test_joint_half_step_sign_of_the_phase_trim():
+    # A phase bank wired the wrong way round shows as negative shares
+    phase_codes = 16 - CODE
+    result = joint_half_step_irr_db(joint_sweep(phase_codes=phase_codes), *mid_points())
+    assert result.phase_steps == pytest.approx([-1] * 15)
+    assert result.phase_monotonic
+
+
+def test_joint_half_step_garbled():
+    sweep = joint_sweep()
     with pytest.raises(MeasurementError):
-        half_step_irr_db((GAIN_CURVE[0][:15], GAIN_CURVE[1][:15]), PHASE_CURVE)
-    phase = PHASE_CURVE[1].copy()
+        joint_half_step_irr_db((sweep[0][:15], sweep[1][:15]), *mid_points())
+    phase = sweep[1].copy()
     phase[3] = math.nan
     with pytest.raises(MeasurementError):
-        half_step_irr_db(GAIN_CURVE, (PHASE_CURVE[0], phase))
+        joint_half_step_irr_db((sweep[0], phase), *mid_points())
     with pytest.raises(MeasurementError):
-        half_step_irr_db(GAIN_CURVE[0], PHASE_CURVE)
+        joint_half_step_irr_db((-sweep[0], sweep[1]), *mid_points())
+    mid, gain_next, _ = mid_points()
     with pytest.raises(MeasurementError):
-        half_step_irr_db((-GAIN_CURVE[0], GAIN_CURVE[1]), PHASE_CURVE)
+        joint_half_step_irr_db(sweep, mid, gain_next, gain_next)
 
 
 # TYPICAL HEADER

@@ -1,0 +1,49 @@
+"""Wake-up: IF amplitude after a pd release against a settled always-on run at the same corner, codes and level."""
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from quadmix.bench import IF_FREQUENCY, LO_FREQUENCY, differential, if_readings_at, report
+from quadmix.measure import MeasurementError, agreed, envelope, lo_lowpass, read_waves, signal, tone, wake_time
+from quadmix.spicerun import deck, given, rf_tone, run
+
+FINAL_END = 200e-9
+RELEASE = 20e-9
+WAKE_END = 400e-9
+STEP = 1e-9
+RESIDUE = 1e-4
+GAIN_AGREEMENT_DB = 0.05
+STIMULUS = "\n".join([rf_tone(), ".param frf=5.2e9 rfamp=0.02828 loamp=0.8944 gcode=8 pcode=8 reassert=1"])
+
+folder = Path(given("DIR"))
+header = Path(given("HEADER")).read_text()
+
+# ALWAYS ON, FOR THE FINAL AMPLITUDE
+# A separate run, so that a bias tail still rising at the end of the wake record cannot set its own reference
+body = STIMULUS + "\n.param pdhigh=0 release=1"
+run(deck("wake reference, always on", header, body, "save v(if_p) v(if_n)\ntran 10p 200n 0 10p\nwrdata final.txt v(if_p) v(if_n)"),
+    "final", folder)
+final_record = read_waves(folder / "final.txt")
+scale = abs(tone(final_record["time"], differential(final_record, "if_p", "if_n"), IF_FREQUENCY, FINAL_END - 1 / IF_FREQUENCY, 1))
+readings = [abs(reading) for reading in if_readings_at(final_record, FINAL_END, RESIDUE * scale)]
+final = 10 ** (agreed([20 * math.log10(value) for value in readings], GAIN_AGREEMENT_DB, "final amplitude") / 20)
+
+# FROM POWER-DOWN
+# pd falls at RELEASE with a 100 ps edge
+body = STIMULUS + f"\n.param pdhigh=1 release={RELEASE}"
+control = f"save v(if_p) v(if_n) v(pd)\ntran 10p {WAKE_END} 0 10p\nwrdata wake.txt v(if_p) v(if_n) v(pd)"
+run(deck("wake from power-down", header, body, control), "wake", folder)
+record = read_waves(folder / "wake.txt")
+time = record["time"]
+pin = signal(record, "v(pd)")
+falling = [index for index in range(1, len(pin)) if pin[index - 1] >= pin.max() / 2 > pin[index]]
+if not falling:
+    raise MeasurementError("pd never falls in the wake record")
+release = time[falling[0]]
+
+smooth_time, smooth = lo_lowpass(time, differential(record, "if_p", "if_n"), LO_FREQUENCY)
+times, amplitudes = envelope(smooth_time, smooth, IF_FREQUENCY, STEP)
+print(f"final amplitude {1e3 * final:.3f} mV peak from the always-on run, release at {1e9 * release:.2f} ns")
+report("wake_ns", 1e9 * wake_time(times, amplitudes, final, release))

@@ -18,12 +18,15 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **vrf drifted with temperature.** VBE plus a PTAT drop on rppd rises 0.5 mV/K at 1.25 V in this process. The VBE is now scaled by 1.25 with a divider and a smaller PTAT drop is added, which holds vrf within 13 mV from -40 to 85 C.
 - **nbias and pbias settled in 60 ns.** The users' gates add up to 2.5 pF. Both references now carry 100 uA, and nbias is fed from the core in parallel with pbias rather than behind it.
 - **The core current crept 6% after a wake.** A short mirror output sat in triode while vcc_sw was low and coupled into the mirror gate. The mirror devices are now 1 um long.
-- **nbias came up short at ss, 85 C.** Body effect starved the narrow device that feeds it. It is now 20 um wide.
+- **nbias came up short at ss, 85 C.** Body effect starved the narrow device that fed it. That device has since gone, and M29 now feeds the nbias diode directly.
 - **A 1 pF capacitor on vrf held start-up back by 40 ns.** It was removed.
 - **The header dropped 25 mV at ss, 85 C, 2.375 V.** The header is now 4.8 mm wide.
 
-- **vrf lagged pbias after a wake.** The old vrf line was a resistor chain with no drive for the 6 pF of RF coupling. vrf now comes from a PMOS pass device (M41, its peak current held to 0.6 to 0.9 mA by M40) in a local loop around Q5, which compares vrf with the reference chain. It settles within 2% about 30 ns after release. The header is held off until the PTAT core runs, so pbias cannot lead vrf, and M43 turns the bleed off at once on pd entry. The loop's phase margin was 72 to 80 degrees with 24 dB of gain margin in a development run; no bench in the configuration shows it yet, so it is listed in signoff/pending.
+- **vrf lagged pbias after a wake.** The old vrf line was a resistor chain with no drive for the 6 pF of RF coupling. vrf now comes from a PMOS pass device (M41, its peak current held to 0.6 to 0.9 mA by M40) in a local loop around Q5, which compares vrf with the reference chain. It settles within 2% about 30 ns after release. The header is held off until nbias is up (M44), so pbias cannot lead vrf. The stability bench reads 106 to 139 degrees of phase margin and 21 to 23 dB of gain margin over the three corners.
 - **The LO bias lines lagged the supply ramp.** vlo charged the two 2 pF LO coupling capacitors through about 1 kohm, and vlo2 and vqb charged the follower and quad-base couplings through their dividers. While vcc_sw ramped, each line fell 0.3 to 0.4 V behind, so the LO output followers saw 1.61 V and the quads 1.56 V of VCE at typical, -40 C, 2.625 V (run VF-typ). vlo is now fed through 100 ohm, and vqb and vlo2 have 5.4 pF and 10.8 pF to vcc_sw. The same corner now reads 1.41 V (run V2-typ).
+
+- **The RF pair saw 2.2 V after a wake.** With the vrf pass device fed from vcc_sw, vrf could only rise with the rail, and the RF bases lagged it behind their 2 kohm feeds while pbias already had the bleed on. The RF collectors followed vcc_sw with the pair off (2.20 V at typical in the bias block deck). M41 is again fed from vcc through M40, whose gate is on the mirror, so vrf comes up with the core before the header opens. The same deck now reads 1.30 V.
+- **Q5 held all of vcc in power-down.** A pass_gate load tied to vcc kept its collector at vcc while vrf sat at 0 V. R14 now runs from pass_source, which M50 holds at vss, so the whole driver rests at 0 V.
 
 ## Logic and level shifters
 
@@ -32,13 +35,17 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **The first shifter powered up with out low.** With vddd absent, vcc coupling lifted the floating input inverters by 0.2 to 0.5 V. The second input device now takes its gate from vddd and its source from the inverted input, and two 3 fF capacitors tilt the latch towards out = vcc.
 - **Width tilt reversed itself.** A cross-coupled device's gate capacitance sits on the other node. The latch devices are now symmetric and the capacitors alone set the tilt.
 - **Thick-oxide input inverters cost 1.3 ns at slow.** They are now thin-oxide from vddd.
+- **The shifter rested enabled with vddd absent.** With both input devices off, only leakage held the latch, and the wide MNB leaked more than the small MPA. out sat at 0.23 to 0.29 V and out_b at vcc on the lshift bench at all three corners. An always-on PMOS of about 2 uA (MPW) on out now leaves out = vcc as the only state with vddd absent. It costs 2.4 uA while enabled and nothing in power-down. The shifter has no input inverters and no tilt capacitors any more, since MNB takes its source from in itself.
 
 ## Benches
 
-- **Decoder and shifters cost three quarters of a run.** A 40 ns whole-circuit run took 158 s with the transistor logic and 34 s with the logic replaced. The signal benches (mix, p1db, iip3, trim, trimstep) therefore run the decoder's RTL through d_cosim, with bridges at the shifters' levels. The wake, pd and VCE benches keep the transistor netlist.
-- **d_cosim hung with a 33-bit output.** Icarus ports cross ivlng as 32-bit words. The wrapper now has an 18-bit and a 15-bit output.
+- **Decoder and shifters cost three quarters of a run.** A 40 ns whole-circuit run took 158 s with the transistor logic and 34 s with the logic replaced. Every bench now runs the decoder as its gate-level netlist (the kit's cell models in Icarus) through d_cosim, in benches/cosim.inc, with each output behind the output resistance of the cell that drives it.
+- **d_cosim hung with a 33-bit output.** Icarus ports cross ivlng as 32-bit words. The wrapper has a 9-bit input and a 20-bit output.
 - **d_cosim forgets its outputs across a reset.** After alterparam and reset, every line stayed at 0. The mix bench therefore plays the wanted tone and then the image tone in one run, and the trim commands start one ngspice run for each code.
-- **The operating point came up powered down.** ngspice solves the operating point with every d_cosim output at 0, which read as power-down, so the first 140 ns were a wake-up and the wanted tone had not settled by 250 ns. The pd_hv_b driver now inverts, so that all-zero state is powered up with every gain tap closed, which only moves the Q collectors' common mode when the lines settle 1 ps later. A variant with every tap open stopped ngspice at 2 ps (timestep too small in the RF pair).
-- **d_cosim cannot follow a pd edge.** When ngspice rejected a step just after the pd release, Icarus refused to go back in time ("time reversal in Icarus Shim VPI") and the run stopped. The VCE bench, which toggles pd, runs the transistor decoder and shifters, as the wake and pd benches do.
+- **The operating point came up powered down.** ngspice solves the operating point with every d_cosim output at 0. The wrapper and the output bridges both invert, so that state reads as every gain tap closed and every phase bit on, which only moves the Q collectors' common mode until Icarus first reports. A variant with every tap open stopped ngspice at 2 ps (timestep too small in the RF pair).
+- **d_cosim could not follow a pd edge.** The decoder's d_cosim delay was 1 ps. An output that Icarus reports more than one delay before the end of an accepted step makes d_cosim pull the step back to a third of the delay after the event, and near a pd edge ngspice rejected that short step too and fell behind Icarus ("XSPICE time is behind vtime"). In the whole-circuit runs it fell back by more than one Icarus tick, Icarus refused to go back ("time reversal in Icarus Shim VPI"), and the run stopped. The delay is now 100 ps, longer than any maximum step, so every output is scheduled forward and no step is pulled back. On a stiff test deck (the decoder driving 16 sg13_hv_nmos tap drivers with 100 kohm rhigh pull-ups to a switched 2.5 V rail, 8 phase switches on 5.17 GHz followers, the pd level shifter, pd toggled 5 times with 100 ps edges) the 1 ps delay gave one or two lag messages in each of 7 runs, though none reached a time reversal, and the 100 ps delay gave none in 11 runs at maximum steps of 2, 5, 10, 20 and 200 ps and three edge offsets. All 18 runs reached the end with the right lines. The edge from pd to a selected line is now 154 ps instead of 56 ps.
+- **A missing compiled decoder did not stop the run.** d_cosim went on with every output at 0 and printed only warnings, and in about half the runs ivlng's two threads then waited on each other and ngspice never returned. benches/cosim.inc now includes the drive-resistance file that the Makefile writes after the compiled decoder, so a deck with a wrong root or an unbuilt decoder stops at once with an ngspice error. signoff itself refuses a deck whose sim_args file is missing and voids a run that prints the mismatched-count warning.
+- **XSPICE vectors refused the decoder's pin names.** A node such as gtrim[3] inside an XSPICE vector reads as a nested array. Each code pin reaches its bridge through 1 ohm, and each output leaves through its drive resistor.
+- **The logic testbench failed every vector after the first unknown.** Icarus kept $isunknown of a concatenation true once it had seen an x. The testbench checks gsel and pth separately.
 - **The RF pair stayed off after a wake, with 2.6 V across it.** vrf charges two 3 pF RF coupling capacitors through the 2 kohm base feeds, and it took more than 150 ns to come up. The bleed sources were on from the start, and with no RF current they pulled the RF collectors to vcc_sw. vrf now has its own driver (see Bias), and the largest RF-pair VCE on the start-up bench is 1.13 to 1.40 V (runs S2-typ, S2-slow, S2-fast).
 - **The slow wake run timed out.** At slow the wake deck, with the transistor decoder and shifters, had used 33 CPU minutes and was not done when its 40-minute limit ran out (run W2-slow), while typical took 23 and fast 19. The P1dB run at slow then ran past its 60-minute limit in run CI-44e61e9, with other simulations beside it. The cause of the slower stepping at slow has not been found. The LO input followers, which nearly cut off on every cycle there (see Mixer core and filter), are the first suspect. The bench limits are now 120 minutes for wake, P1dB and the trim steps, and 60 to 90 minutes for the others.
