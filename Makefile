@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/trim_decoder.spice bu
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON := python3
 
-.PHONY: all netlists devices sim settling test logic check clean
+.PHONY: all netlists devices sim settling test logic flow check clean
 
 all: netlists
 
@@ -60,12 +60,14 @@ build/cosim/trim_decoder_drive.inc: build/synth/trim_decoder.json rtl/output_dri
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-logic: build/synth/trim_decoder.v $(CELL_MODELS)
+# The decoder testbench on the RTL and on the synthesised cells
+logic:
 	@mkdir -p build/logic
-	iverilog -g2012 -s trim_decoder_tb -o build/logic/rtl.vvp tests/logic/trim_decoder_tb.sv rtl/trim_decoder.sv
-	vvp -n build/logic/rtl.vvp
-	iverilog -g2012 -s trim_decoder_tb -o build/logic/gates.vvp tests/logic/trim_decoder_tb.sv $^
-	vvp -n build/logic/gates.vvp
+	SIGNOFF_DIR=build/logic $(PYTHON) benches/logic.py
+
+# The stock OpenROAD flow into build/flow, with slack at each corner
+flow:
+	bash flow/run.sh
 
 sim: netlists
 	signoff sim signoff/quadmix.toml mix --corner typ --samples 0

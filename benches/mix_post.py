@@ -3,8 +3,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from quadmix.bench import IF_FREQUENCY, LO_FREQUENCY, differential, if_readings_at, report, signal, waves
-from quadmix.measure import agreed, average, gain_db, irr_db, lowest, tone
+from quadmix.bench import (IF_FREQUENCY, LO_FREQUENCY, differential, if_readings_at, report, report_followers,
+                           signal, waves)
+from quadmix.measure import MeasurementError, agreed, average, gain_db, irr_db, lowest, tone
 
 IMAGE_END = 200e-9  # the deck's tone switch
 WANTED_END = 400e-9
@@ -48,10 +49,7 @@ start = WANTED_END - RF_WINDOW
 quad_i = pin_tone(record, f"{core}.lo_ip", f"{core}.lo_in", LO_FREQUENCY)
 quad_q = pin_tone(record, f"{core}.lo_qp", f"{core}.lo_qn", LO_FREQUENCY)
 report("lo_quad_amp_v", min(abs(quad_i), abs(quad_q)))
-for side in ("p", "n"):
-    report(f"lo_input_{side}_min_ma", 1e3 * lowest(time, signal(record, f"lo_input_{side}"), start, WANTED_END))
-for branch in ("ip", "in", "qp", "qn"):
-    report(f"lo_output_{branch}_min_ma", 1e3 * lowest(time, signal(record, f"lo_output_{branch}"), start, WANTED_END))
+report_followers(record, start, WANTED_END)
 sinks = [signal(record, f"v({core}.ofol_sink_{branch})") for branch in ("ip", "in", "qp", "qn")]
 report("lo_sink_min_vds_v", min(lowest(time, sink, start, WANTED_END) for sink in sinks))
 outputs = [signal(record, "v(if_p)"), signal(record, "v(if_n)")]
@@ -60,4 +58,7 @@ report("if_sink_max_vds_v", max(float(value[(time >= start) & (time <= WANTED_EN
 # SELECTED TAP LINE
 # The one line that its driver holds low; the others sit at vcc_sw.
 lines = [signal(record, f"v(xdut.xanalog.gsel_b[{code}])") for code in range(16)]
-report("tap_line_low_v", min(average(time, line, start, WANTED_END) for line in lines))
+selected = min(average(time, line, start, WANTED_END) for line in lines)
+if selected > 1.0:
+    raise MeasurementError(f"no gain-tap line is low ({selected:.3f} V): the decoder's outputs never arrived")
+report("tap_line_low_v", selected)

@@ -64,3 +64,21 @@ def quad_errors_agreed(readings):
 def if_readings_at(record, end, floor):
     """Two successive readings of the IF output tone before end, low-passed and extrapolated."""
     return if_readings(record["time"], differential(record, "if_p", "if_n"), IF_FREQUENCY, end, LO_FREQUENCY, floor)
+
+
+FOLLOWERS = ("input_p", "input_n", "output_ip", "output_in", "output_qp", "output_qn")
+
+
+def report_followers(record, start, end):
+    """Least emitter current of every LO follower, and the least of each kind as a share of its mean."""
+    from quadmix.measure import average, lowest
+
+    time = record["time"]
+    shares = {}
+    for name in FOLLOWERS:
+        current = signal(record, f"lo_{name}")
+        least = lowest(time, current, start, end)
+        shares[name] = least / average(time, current, start, end)
+        report(f"lo_{name}_min_ma", 1e3 * least)
+    report("lo_input_min_share", min(shares[name] for name in FOLLOWERS if name.startswith("input")))
+    report("lo_output_min_share", min(shares[name] for name in FOLLOWERS if name.startswith("output")))
