@@ -15,14 +15,14 @@ rrfn rf_n 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-save @q.xdut.xanalog.xcore.xq13.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq13.qnpn13g2[ib] @q.xdut.xanalog.xcore.xq14.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq14.qnpn13g2[ib] @q.xdut.xanalog.xcore.xq15[0].qnpn13g2[ic] @q.xdut.xanalog.xcore.xq15[0].qnpn13g2[ib] @q.xdut.xanalog.xcore.xq15[1].qnpn13g2[ic] @q.xdut.xanalog.xcore.xq15[1].qnpn13g2[ib] @q.xdut.xanalog.xcore.xq15[2].qnpn13g2[ic] @q.xdut.xanalog.xcore.xq15[2].qnpn13g2[ib] @q.xdut.xanalog.xcore.xq15[3].qnpn13g2[ic] @q.xdut.xanalog.xcore.xq15[3].qnpn13g2[ib]
+save @q.xdut.xanalog.xcore.xq13.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq13.qnpn13g2[ib] @q.xdut.xanalog.xcore.xq14.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq14.qnpn13g2[ib] @q.xdut.xanalog.xcore.xq18.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq18.qnpn13g2[ib] @q.xdut.xanalog.xcore.xq17.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq17.qnpn13g2[ib] @q.xdut.xanalog.xcore.xq16.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq16.qnpn13g2[ib] @q.xdut.xanalog.xcore.xq15.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq15.qnpn13g2[ib]
 tran 5p 30n 0 5p
 let lo_input_p = @q.xdut.xanalog.xcore.xq13.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq13.qnpn13g2[ib]
 let lo_input_n = @q.xdut.xanalog.xcore.xq14.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq14.qnpn13g2[ib]
-let lo_output_ip = @q.xdut.xanalog.xcore.xq15[3].qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq15[3].qnpn13g2[ib]
-let lo_output_in = @q.xdut.xanalog.xcore.xq15[2].qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq15[2].qnpn13g2[ib]
-let lo_output_qp = @q.xdut.xanalog.xcore.xq15[1].qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq15[1].qnpn13g2[ib]
-let lo_output_qn = @q.xdut.xanalog.xcore.xq15[0].qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq15[0].qnpn13g2[ib]
+let lo_output_ip = @q.xdut.xanalog.xcore.xq15.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq15.qnpn13g2[ib]
+let lo_output_in = @q.xdut.xanalog.xcore.xq16.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq16.qnpn13g2[ib]
+let lo_output_qp = @q.xdut.xanalog.xcore.xq17.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq17.qnpn13g2[ib]
+let lo_output_qn = @q.xdut.xanalog.xcore.xq18.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq18.qnpn13g2[ib]
 wrdata follower.txt lo_input_p lo_input_n lo_output_ip lo_output_in lo_output_qp lo_output_qn
 .endc
 .end

@@ -57,7 +57,7 @@ report("if_sink_max_vds_v", max(float(value[(time >= start) & (time <= WANTED_EN
 
 # SELECTED TAP LINE
 # The one line that its driver holds low; the others sit at vcc_sw.
-lines = [signal(record, f"v(xdut.xanalog.gsel_b[{code}])") for code in range(16)]
+lines = [signal(record, f"v(xdut.xanalog.gsel_b_{code})") for code in range(16)]
 selected = min(average(time, line, start, WANTED_END) for line in lines)
 if selected > 1.0:
     raise MeasurementError(f"no gain-tap line is low ({selected:.3f} V): the decoder's outputs never arrived")

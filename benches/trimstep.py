@@ -13,14 +13,14 @@ from quadmix.trim import CODES, MID_CODE, joint_half_step_irr_db, trim_step
 END = 135e-9  # four IF periods after the low-pass's first LO period
 STIMULUS = rf_tone() + "\n.param frf=5.2e9 rfamp=0.02828 loamp=0.8944 pdhigh=0 release=1 reassert=2"
 CORE = "xdut.xanalog.xcore"
-FOLLOWERS = {"ip": 3, "in": 2, "qp": 1, "qn": 0}  # branch -> XQ15 bit
+FOLLOWERS = {"ip": 15, "in": 16, "qp": 17, "qn": 18}  # branch -> output follower XQ number
 WORKERS = 3
 
 folder = Path(given("DIR"))
 header = Path(given("HEADER")).read_text()
-currents = " ".join(f"@q.{CORE}.xq15[{bit}].qnpn13g2[{part}]" for bit in FOLLOWERS.values() for part in ("ic", "ib"))
-sums = "\n".join(f"let follower_{branch} = @q.{CORE}.xq15[{bit}].qnpn13g2[ic] + @q.{CORE}.xq15[{bit}].qnpn13g2[ib]"
-                 for branch, bit in FOLLOWERS.items())
+currents = " ".join(f"@q.{CORE}.xq{number}.qnpn13g2[{part}]" for number in FOLLOWERS.values() for part in ("ic", "ib"))
+sums = "\n".join(f"let follower_{branch} = @q.{CORE}.xq{number}.qnpn13g2[ic] + @q.{CORE}.xq{number}.qnpn13g2[ib]"
+                 for branch, number in FOLLOWERS.items())
 saved = " ".join(QUAD_NODES)
 written = saved + " " + " ".join(f"follower_{branch}" for branch in FOLLOWERS)
 

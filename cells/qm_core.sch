@@ -25,7 +25,7 @@ C {ipin.sym} -400 -10 0 0 {name=p14 lab=vlo}
 C {ipin.sym} -400 20 0 0 {name=p15 lab=vlo2}
 C {ipin.sym} -400 50 0 0 {name=p16 lab=vqb}
 C {ipin.sym} -400 80 0 0 {name=p17 lab=gsel_b[15:0]}
-C {ipin.sym} -400 110 0 0 {name=p18 lab=pth[14:0]}
+C {ipin.sym} -400 110 0 0 {name=p18 lab=pth[3:0]}
 C {sg13g2_pr/cap_cmim.sym} 0 -400 0 0 {name=C1 model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -430 0 0 {name=l1 lab=rf_p}
 C {lab_pin.sym} 0 -370 0 0 {name=l2 lab=base_p}
@@ -224,49 +224,49 @@ C {lab_pin.sym} 3820 -230 0 0 {name=l119 lab=vcc_sw}
 C {lab_pin.sym} 3780 -200 0 0 {name=l120 lab=gsel_b[15:0]}
 C {lab_pin.sym} 3820 -170 0 0 {name=l121 lab=qload_n[15:0]}
 C {lab_pin.sym} 3820 -200 0 0 {name=l122 lab=vcc_sw}
-C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=C6 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=C6 model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 0 {name=l123 lab=lo_p}
 C {lab_pin.sym} 0 1430 0 0 {name=l124 lab=lo_term_p}
-T {2 pF LO coupling} 20 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=C7 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+T {3 pF LO coupling, 10 ohm at 5.17 GHz} 20 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=C7 model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1570 0 0 {name=l125 lab=lo_n}
 C {lab_pin.sym} 0 1630 0 0 {name=l126 lab=lo_term_n}
-C {sg13g2_pr/rppd.sym} 200 1400 0 0 {name=R17 w=4e-6 l=1.66e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 1400 0 0 {name=R17 w=4e-6 l=1.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1370 0 0 {name=l127 lab=lo_term_p}
 C {lab_pin.sym} 200 1430 0 0 {name=l128 lab=vlo}
-T {250 ohm differential to vlo, 0.64 V peak from 0 dBm} 220 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 1600 0 0 {name=R18 w=4e-6 l=1.66e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {200 ohm differential to vlo, 0.60 V peak from 0 dBm} 220 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 1600 0 0 {name=R18 w=4e-6 l=1.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1570 0 0 {name=l129 lab=lo_term_n}
 C {lab_pin.sym} 200 1630 0 0 {name=l130 lab=vlo}
-C {sg13g2_pr/npn13G2.sym} 400 1400 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 400 1400 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 420 1370 0 0 {name=l131 lab=vcc_sw}
 C {lab_pin.sym} 380 1400 0 0 {name=l132 lab=lo_term_p}
 C {lab_pin.sym} 420 1430 0 0 {name=l133 lab=lo_fol_p}
 C {lab_pin.sym} 420 1400 0 0 {name=l134 lab=vss}
-T {input follower, drives the RC-CR and the sink branch} 440 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 400 1600 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=2}
+T {input follower, Nx=4 for a low internal emitter resistance} 440 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 400 1600 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 420 1570 0 0 {name=l135 lab=vcc_sw}
 C {lab_pin.sym} 380 1600 0 0 {name=l136 lab=lo_term_n}
 C {lab_pin.sym} 420 1630 0 0 {name=l137 lab=lo_fol_n}
 C {lab_pin.sym} 420 1600 0 0 {name=l138 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 1400 0 0 {name=R19 w=2e-6 l=3.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 1400 0 0 {name=R19 w=2e-6 l=4.74e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1370 0 0 {name=l139 lab=lo_fol_p}
 C {lab_pin.sym} 600 1430 0 0 {name=l140 lab=lo_sink_p}
-T {500 ohm hides the sink capacitance, 0.8 V of VDS left at slow} 620 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 1600 0 0 {name=R20 w=2e-6 l=3.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {650 ohm: larger cuts the follower's AC load, and 0.5 V of sink VDS is left at fast} 620 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 1600 0 0 {name=R20 w=2e-6 l=4.74e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1570 0 0 {name=l141 lab=lo_fol_n}
 C {lab_pin.sym} 600 1630 0 0 {name=l142 lab=lo_sink_n}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1400 0 0 {name=M9 l=1u w=136u ng=34 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1400 0 0 {name=M9 l=1u w=120u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=25p ad=23p ps=285u pd=272u}
+as=21.8p ad=20.4p ps=139u pd=130u}
 C {lab_pin.sym} 820 1370 0 0 {name=l143 lab=lo_sink_p}
 C {lab_pin.sym} 780 1400 0 0 {name=l144 lab=nbias}
 C {lab_pin.sym} 820 1430 0 0 {name=l145 lab=vss}
 C {lab_pin.sym} 820 1400 0 0 {name=l146 lab=vss}
-T {34 nbias units = 1.7 mA, 1.2 mA at slow against a 1.2 mA LO peak} 840 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1600 0 0 {name=M10 l=1u w=136u ng=34 m=1 model=sg13_hv_nmos spiceprefix=X
+T {30 nbias units = 1.5 mA, 1.03 mA at slow} 840 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1600 0 0 {name=M10 l=1u w=120u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=25p ad=23p ps=285u pd=272u}
+as=21.8p ad=20.4p ps=139u pd=130u}
 C {lab_pin.sym} 820 1570 0 0 {name=l147 lab=lo_sink_n}
 C {lab_pin.sym} 780 1600 0 0 {name=l148 lab=nbias}
 C {lab_pin.sym} 820 1630 0 0 {name=l149 lab=vss}
@@ -274,120 +274,204 @@ C {lab_pin.sym} 820 1600 0 0 {name=l150 lab=vss}
 C {sg13g2_pr/rppd.sym} 1000 1400 0 0 {name=R21 w=2e-6 l=3.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1370 0 0 {name=l151 lab=lo_fol_p}
 C {lab_pin.sym} 1000 1430 0 0 {name=l152 lab=rccr_ip}
-T {RC-CR 500 ohm, 62 fF: 5.13 GHz} 1020 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1400 0 0 {name=C8 model=cap_cmim w=6.43e-6 l=6.43e-6 m=1 spiceprefix=X}
+T {RC-CR 500 ohm, 74 fF: with the follower bases as load, I and Q are equal at fast, where the quads have the least drive} 1020 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1400 0 0 {name=C8 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1370 0 0 {name=l153 lab=rccr_ip}
-C {lab_pin.sym} 1200 1430 0 0 {name=l154 lab=vss}
+C {lab_pin.sym} 1200 1430 0 0 {name=l154 lab=vlo}
 C {sg13g2_pr/rppd.sym} 1000 1600 0 0 {name=R22 w=2e-6 l=3.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1570 0 0 {name=l155 lab=lo_fol_n}
 C {lab_pin.sym} 1000 1630 0 0 {name=l156 lab=rccr_in}
-C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 {name=C9 model=cap_cmim w=6.43e-6 l=6.43e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 {name=C9 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1570 0 0 {name=l157 lab=rccr_in}
-C {lab_pin.sym} 1200 1630 0 0 {name=l158 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 1800 0 0 {name=C10 model=cap_cmim w=6.43e-6 l=6.43e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1630 0 0 {name=l158 lab=vlo}
+C {sg13g2_pr/cap_cmim.sym} 1000 1800 0 0 {name=C10 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1770 0 0 {name=l159 lab=lo_fol_p}
 C {lab_pin.sym} 1000 1830 0 0 {name=l160 lab=rccr_qp}
-T {CR half to the same vss, so equal loads keep exactly 90 degrees} 1020 1780 0 0 0.2 0.2 {}
+T {both halves return to vlo, a virtual ground for the differential LO, so the Q-side couplings follow vcc_sw on wake-up} 1020 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=R23 w=2e-6 l=3.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1770 0 0 {name=l161 lab=rccr_qp}
-C {lab_pin.sym} 1200 1830 0 0 {name=l162 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 2000 0 0 {name=C11 model=cap_cmim w=6.43e-6 l=6.43e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1830 0 0 {name=l162 lab=vlo}
+C {sg13g2_pr/cap_cmim.sym} 1000 2000 0 0 {name=C11 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1970 0 0 {name=l163 lab=lo_fol_n}
 C {lab_pin.sym} 1000 2030 0 0 {name=l164 lab=rccr_qn}
 C {sg13g2_pr/rppd.sym} 1200 2000 0 0 {name=R24 w=2e-6 l=3.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1970 0 0 {name=l165 lab=rccr_qn}
-C {lab_pin.sym} 1200 2030 0 0 {name=l166 lab=vss}
+C {lab_pin.sym} 1200 2030 0 0 {name=l166 lab=vlo}
 C {sg13g2_pr/cap_cpara.sym} 1400 1400 0 0 {name=C12[5:0] model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1400 1370 0 0 {name=l167 lab=lo_fol_p,lo_fol_n,rccr_ip,rccr_in,rccr_qp,rccr_qn}
 C {lab_pin.sym} 1400 1430 0 0 {name=l168 lab=vss}
 T {short RC-CR wiring} 1420 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1400 0 0 {name=C13[3:0] model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 1400 0 0 {name=C13[3:0] model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 1370 0 0 {name=l169 lab=rccr_ip,rccr_in,rccr_qp,rccr_qn}
 C {lab_pin.sym} 1600 1430 0 0 {name=l170 lab=ofol_b_ip,ofol_b_in,ofol_b_qp,ofol_b_qn}
-T {0.5 pF couplings, so a follower VCE never stacks two VBE} 1620 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 1400 0 0 {name=R25[3:0] w=0.5e-6 l=9.46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.15 pF couplings: with the 20 k bias a 3 ns time constant, so the follower bases keep up with vcc_sw on wake-up} 1620 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 1400 0 0 {name=R25[3:0] w=0.5e-6 l=38.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1370 0 0 {name=l171 lab=vlo2}
 C {lab_pin.sym} 1800 1430 0 0 {name=l172 lab=ofol_b_ip,ofol_b_in,ofol_b_qp,ofol_b_qn}
-T {5 k bias from vlo2 = vcc_sw - 0.2 V} 1820 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2000 1400 0 0 {name=Q15[3:0] model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2020 1370 0 0 {name=l173 lab=vcc_sw}
-C {lab_pin.sym} 1980 1400 0 0 {name=l174 lab=ofol_b_ip,ofol_b_in,ofol_b_qp,ofol_b_qn}
-C {lab_pin.sym} 2020 1430 0 0 {name=l175 lab=ofol_ip,ofol_in,ofol_qp,ofol_qn}
-C {lab_pin.sym} 2020 1400 0 0 {name=l176 lab=vss}
-T {output followers, 0.75 mA} 2040 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2200 1400 0 0 {name=R26[3:0] w=2e-6 l=1.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {20 k bias from vlo2 = vcc_sw - 0.2 V, light on the RC-CR} 1820 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1700 1700 0 0 {name=Q15 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1720 1670 0 0 {name=lq0c lab=vcc_sw}
+C {lab_pin.sym} 1680 1700 0 0 {name=lq0b lab=ofol_b_ip}
+C {lab_pin.sym} 1720 1730 0 0 {name=lq0e lab=ofol_ip}
+C {lab_pin.sym} 1720 1700 0 0 {name=lq0s lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1800 1700 0 0 {name=Q16 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1820 1670 0 0 {name=lq1c lab=vcc_sw}
+C {lab_pin.sym} 1780 1700 0 0 {name=lq1b lab=ofol_b_in}
+C {lab_pin.sym} 1820 1730 0 0 {name=lq1e lab=ofol_in}
+C {lab_pin.sym} 1820 1700 0 0 {name=lq1s lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1900 1700 0 0 {name=Q17 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1920 1670 0 0 {name=lq2c lab=vcc_sw}
+C {lab_pin.sym} 1880 1700 0 0 {name=lq2b lab=ofol_b_qp}
+C {lab_pin.sym} 1920 1730 0 0 {name=lq2e lab=ofol_qp}
+C {lab_pin.sym} 1920 1700 0 0 {name=lq2s lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2000 1700 0 0 {name=Q18 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2020 1670 0 0 {name=lq3c lab=vcc_sw}
+C {lab_pin.sym} 1980 1700 0 0 {name=lq3b lab=ofol_b_qn}
+C {lab_pin.sym} 2020 1730 0 0 {name=lq3e lab=ofol_qn}
+C {lab_pin.sym} 2020 1700 0 0 {name=lq3s lab=vss}
+T {output followers Q15 to Q18 (ip, in, qp, qn), 0.7 mA} 2040 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 1400 0 0 {name=R26[3:0] w=2e-6 l=7.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 1370 0 0 {name=l177 lab=ofol_ip,ofol_in,ofol_qp,ofol_qn}
 C {lab_pin.sym} 2200 1430 0 0 {name=l178 lab=ofol_sink_ip,ofol_sink_in,ofol_sink_qp,ofol_sink_qn}
-T {270 ohm sink isolation} 2220 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1400 0 0 {name=M11[3:0] l=1u w=60u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X
+T {1 k sink isolation, 0.6 V of VDS left at fast} 2220 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1400 0 0 {name=M11[3:0] l=1u w=56u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=11p ad=10p ps=130u pd=120u}
+as=10.9p ad=9.52p ps=69.4u pd=60.8u}
 C {lab_pin.sym} 2420 1370 0 0 {name=l179 lab=ofol_sink_ip,ofol_sink_in,ofol_sink_qp,ofol_sink_qn}
 C {lab_pin.sym} 2380 1400 0 0 {name=l180 lab=nbias}
 C {lab_pin.sym} 2420 1430 0 0 {name=l181 lab=vss}
 C {lab_pin.sym} 2420 1400 0 0 {name=l182 lab=vss}
-T {15 nbias units = 0.75 mA, so 100 fF of bank and quad bases never cut it off} 2440 1380 0 0 0.2 0.2 {}
+T {14 nbias units = 0.7 mA, drives the phase bank} 2440 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 1800 0 0 {name=C14[3:0] model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1770 0 0 {name=l183 lab=ofol_ip,ofol_in,ofol_qp,ofol_qn}
 C {lab_pin.sym} 2000 1830 0 0 {name=l184 lab=lo_ip,lo_in,lo_qp,lo_qn}
-T {0.5 pF into the quad bases} 2020 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2200 1800 0 0 {name=R27[3:0] w=0.5e-6 l=5.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.5 pF into the quad bases, 5 ns with the 10 k bias so the quad bases keep up on wake-up} 2020 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 1800 0 0 {name=R27[3:0] w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 1770 0 0 {name=l185 lab=vqb}
 C {lab_pin.sym} 2200 1830 0 0 {name=l186 lab=lo_ip,lo_in,lo_qp,lo_qn}
-T {3 k from vqb} 2220 1780 0 0 0.2 0.2 {}
+T {10 k from vqb, light on the quad bases} 2220 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 1800 0 0 {name=C15[7:0] model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} 2400 1770 0 0 {name=l187 lab=ofol_ip,ofol_in,ofol_qp,ofol_qn,lo_ip,lo_in,lo_qp,lo_qn}
 C {lab_pin.sym} 2400 1830 0 0 {name=l188 lab=vss}
 T {LO runs to both quads} 2420 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2600 2800 0 0 {name=C16[14:0] model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 2770 0 0 {name=l189 lab=ofol_qp}
-C {lab_pin.sym} 2600 2830 0 0 {name=l190 lab=bank_qp[14:0]}
-T {4.9 fF units, about 0.5 degree each} 2620 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2800 0 0 {name=M12[14:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 2600 2800 0 0 {name=C16 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 2770 0 0 {name=lb0 lab=ofol_qp}
+C {lab_pin.sym} 2600 2830 0 0 {name=lb1 lab=bank_qp_0}
+T {3.6 fF units, one instance each, 0.5 degree a code at typical} 2620 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2800 0 0 {name=M12 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 2820 2770 0 0 {name=l191 lab=bank_qp[14:0]}
-C {lab_pin.sym} 2780 2800 0 0 {name=l192 lab=pth[14:0]}
-C {lab_pin.sym} 2820 2830 0 0 {name=l193 lab=vss}
-C {lab_pin.sym} 2820 2800 0 0 {name=l194 lab=vss}
-T {thermometer switches, under 1 k on} 2840 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2600 3000 0 0 {name=C17[14:0] model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 2970 0 0 {name=l195 lab=ofol_qn}
-C {lab_pin.sym} 2600 3030 0 0 {name=l196 lab=bank_qn[14:0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 3000 0 0 {name=M13[14:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.255p ad=0.255p ps=2.18u pd=2.18u}
+C {lab_pin.sym} 2820 2770 0 0 {name=lb2 lab=bank_qp_0}
+C {lab_pin.sym} 2780 2800 0 0 {name=lb3 lab=pth[0]}
+C {lab_pin.sym} 2820 2830 0 0 {name=lb4 lab=vss}
+C {lab_pin.sym} 2820 2800 0 0 {name=lb5 lab=vss}
+T {thin oxide, 0.75 um per unit so every bit has the same RC} 2840 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3100 2800 0 0 {name=C17[1:0] model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3100 2770 0 0 {name=lb6 lab=ofol_qp}
+C {lab_pin.sym} 3100 2830 0 0 {name=lb7 lab=bank_qp_1}
+T {bit 1, 2 units} 3120 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 2800 0 0 {name=M13 l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 2820 2970 0 0 {name=l197 lab=bank_qn[14:0]}
-C {lab_pin.sym} 2780 3000 0 0 {name=l198 lab=pth[14:0]}
-C {lab_pin.sym} 2820 3030 0 0 {name=l199 lab=vss}
-C {lab_pin.sym} 2820 3000 0 0 {name=l200 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3200 2800 0 0 {name=C18[7:0] model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3200 2770 0 0 {name=l201 lab=ofol_ip}
-C {lab_pin.sym} 3200 2830 0 0 {name=l202 lab=vss}
-T {I-branch copy of mid code: 8 units on, 7 held off} 3220 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3400 2800 0 0 {name=C19[6:0] model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3400 2770 0 0 {name=l203 lab=ofol_ip}
-C {lab_pin.sym} 3400 2830 0 0 {name=l204 lab=bank_ip[6:0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 2800 0 0 {name=M14[6:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.51p ad=0.255p ps=4.36u pd=2.18u}
+C {lab_pin.sym} 3320 2770 0 0 {name=lb8 lab=bank_qp_1}
+C {lab_pin.sym} 3280 2800 0 0 {name=lb9 lab=pth[1]}
+C {lab_pin.sym} 3320 2830 0 0 {name=lb10 lab=vss}
+C {lab_pin.sym} 3320 2800 0 0 {name=lb11 lab=vss}
+T {2 x 0.75 um} 3340 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 2800 0 0 {name=C18[3:0] model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 2770 0 0 {name=lb12 lab=ofol_qp}
+C {lab_pin.sym} 3600 2830 0 0 {name=lb13 lab=bank_qp_2}
+T {bit 2, 4 units} 3620 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 2800 0 0 {name=M14 l=0.13u w=3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 3620 2770 0 0 {name=l205 lab=bank_ip[6:0]}
-C {lab_pin.sym} 3580 2800 0 0 {name=l206 lab=vss}
-C {lab_pin.sym} 3620 2830 0 0 {name=l207 lab=vss}
-C {lab_pin.sym} 3620 2800 0 0 {name=l208 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3200 3000 0 0 {name=C20[7:0] model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3200 2970 0 0 {name=l209 lab=ofol_in}
-C {lab_pin.sym} 3200 3030 0 0 {name=l210 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3400 3000 0 0 {name=C21[6:0] model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3400 2970 0 0 {name=l211 lab=ofol_in}
-C {lab_pin.sym} 3400 3030 0 0 {name=l212 lab=bank_in[6:0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 3000 0 0 {name=M15[6:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.765p ad=0.51p ps=6.54u pd=4.36u}
+C {lab_pin.sym} 3820 2770 0 0 {name=lb14 lab=bank_qp_2}
+C {lab_pin.sym} 3780 2800 0 0 {name=lb15 lab=pth[2]}
+C {lab_pin.sym} 3820 2830 0 0 {name=lb16 lab=vss}
+C {lab_pin.sym} 3820 2800 0 0 {name=lb17 lab=vss}
+T {4 x 0.75 um} 3840 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4100 2800 0 0 {name=C19[7:0] model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4100 2770 0 0 {name=lb18 lab=ofol_qp}
+C {lab_pin.sym} 4100 2830 0 0 {name=lb19 lab=bank_qp_3}
+T {bit 3, 8 units} 4120 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 2800 0 0 {name=M15 l=0.13u w=6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 3620 2970 0 0 {name=l213 lab=bank_in[6:0]}
-C {lab_pin.sym} 3580 3000 0 0 {name=l214 lab=vss}
-C {lab_pin.sym} 3620 3030 0 0 {name=l215 lab=vss}
-C {lab_pin.sym} 3620 3000 0 0 {name=l216 lab=vss}
+as=1.28p ad=1.02p ps=10.9u pd=8.72u}
+C {lab_pin.sym} 4320 2770 0 0 {name=lb20 lab=bank_qp_3}
+C {lab_pin.sym} 4280 2800 0 0 {name=lb21 lab=pth[3]}
+C {lab_pin.sym} 4320 2830 0 0 {name=lb22 lab=vss}
+C {lab_pin.sym} 4320 2800 0 0 {name=lb23 lab=vss}
+T {8 x 0.75 um} 4340 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2600 3200 0 0 {name=C20 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 3170 0 0 {name=lb24 lab=ofol_qn}
+C {lab_pin.sym} 2600 3230 0 0 {name=lb25 lab=bank_qn_0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 3200 0 0 {name=M16 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.255p ad=0.255p ps=2.18u pd=2.18u}
+C {lab_pin.sym} 2820 3170 0 0 {name=lb26 lab=bank_qn_0}
+C {lab_pin.sym} 2780 3200 0 0 {name=lb27 lab=pth[0]}
+C {lab_pin.sym} 2820 3230 0 0 {name=lb28 lab=vss}
+C {lab_pin.sym} 2820 3200 0 0 {name=lb29 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3100 3200 0 0 {name=C21[1:0] model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3100 3170 0 0 {name=lb30 lab=ofol_qn}
+C {lab_pin.sym} 3100 3230 0 0 {name=lb31 lab=bank_qn_1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 3200 0 0 {name=M17 l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.51p ad=0.255p ps=4.36u pd=2.18u}
+C {lab_pin.sym} 3320 3170 0 0 {name=lb32 lab=bank_qn_1}
+C {lab_pin.sym} 3280 3200 0 0 {name=lb33 lab=pth[1]}
+C {lab_pin.sym} 3320 3230 0 0 {name=lb34 lab=vss}
+C {lab_pin.sym} 3320 3200 0 0 {name=lb35 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3600 3200 0 0 {name=C23[3:0] model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 3170 0 0 {name=lb36 lab=ofol_qn}
+C {lab_pin.sym} 3600 3230 0 0 {name=lb37 lab=bank_qn_2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 3200 0 0 {name=M18 l=0.13u w=3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.765p ad=0.51p ps=6.54u pd=4.36u}
+C {lab_pin.sym} 3820 3170 0 0 {name=lb38 lab=bank_qn_2}
+C {lab_pin.sym} 3780 3200 0 0 {name=lb39 lab=pth[2]}
+C {lab_pin.sym} 3820 3230 0 0 {name=lb40 lab=vss}
+C {lab_pin.sym} 3820 3200 0 0 {name=lb41 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 4100 3200 0 0 {name=C24[7:0] model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4100 3170 0 0 {name=lb42 lab=ofol_qn}
+C {lab_pin.sym} 4100 3230 0 0 {name=lb43 lab=bank_qn_3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 3200 0 0 {name=M19 l=0.13u w=6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.28p ad=1.02p ps=10.9u pd=8.72u}
+C {lab_pin.sym} 4320 3170 0 0 {name=lb44 lab=bank_qn_3}
+C {lab_pin.sym} 4280 3200 0 0 {name=lb45 lab=pth[3]}
+C {lab_pin.sym} 4320 3230 0 0 {name=lb46 lab=vss}
+C {lab_pin.sym} 4320 3200 0 0 {name=lb47 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2600 3600 0 0 {name=C25[7:0] model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 3570 0 0 {name=lb48 lab=ofol_ip}
+C {lab_pin.sym} 2600 3630 0 0 {name=lb49 lab=bank_ip}
+T {mid-code copy on the I branch: 8 units} 2620 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 3600 0 0 {name=M20 l=0.13u w=6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.28p ad=1.02p ps=10.9u pd=8.72u}
+C {lab_pin.sym} 2820 3570 0 0 {name=lb50 lab=bank_ip}
+C {lab_pin.sym} 2780 3600 0 0 {name=lb51 lab=bank_on}
+C {lab_pin.sym} 2820 3630 0 0 {name=lb52 lab=vss}
+C {lab_pin.sym} 2820 3600 0 0 {name=lb53 lab=vss}
+T {always on, same device as the bit-3 switch} 2840 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2600 4000 0 0 {name=C26[7:0] model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 3970 0 0 {name=lb54 lab=ofol_in}
+C {lab_pin.sym} 2600 4030 0 0 {name=lb55 lab=bank_in}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 4000 0 0 {name=M21 l=0.13u w=6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.28p ad=1.02p ps=10.9u pd=8.72u}
+C {lab_pin.sym} 2820 3970 0 0 {name=lb56 lab=bank_in}
+C {lab_pin.sym} 2780 4000 0 0 {name=lb57 lab=bank_on}
+C {lab_pin.sym} 2820 4030 0 0 {name=lb58 lab=vss}
+C {lab_pin.sym} 2820 4000 0 0 {name=lb59 lab=vss}
+C {sg13g2_pr/rhigh.sym} 3300 3600 0 0 {name=R28 w=0.5e-6 l=30e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3300 3570 0 0 {name=lb60 lab=vcc_sw}
+C {lab_pin.sym} 3300 3630 0 0 {name=lb61 lab=bank_on}
+T {82 k each, 15 uA: vcc_sw/2 is 1.18 to 1.30 V, the range of pth, so M20 and M21 match the bit-3 switches and stay inside the thin-oxide rating} 3320 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3300 3800 0 0 {name=R29 w=0.5e-6 l=30e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3300 3770 0 0 {name=lb62 lab=bank_on}
+C {lab_pin.sym} 3300 3830 0 0 {name=lb63 lab=vss}
+T {matches R28} 3320 3780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4200 -400 0 0 {name=C22[3:0] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4200 -430 0 0 {name=l217 lab=iout_p,iout_n,qout_p,qout_n}
 C {lab_pin.sym} 4200 -370 0 0 {name=l218 lab=vss}

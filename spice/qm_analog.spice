@@ -12,13 +12,13 @@ xbias vcc vss vcc_sw pd_hv pd_hv_b nbias pbias vrf vlo vlo2 vqb qm_bias
 
 * MIXER CORE
 xcore vcc_sw vss rf_p rf_n lo_p lo_n iout_p iout_n qout_p qout_n nbias pbias vrf vlo vlo2 vqb
-+ gsel_b[15] gsel_b[14] gsel_b[13] gsel_b[12] gsel_b[11] gsel_b[10] gsel_b[9] gsel_b[8] gsel_b[7] gsel_b[6] gsel_b[5] gsel_b[4] gsel_b[3] gsel_b[2] gsel_b[1] gsel_b[0]
++ gsel_b_15 gsel_b_14 gsel_b_13 gsel_b_12 gsel_b_11 gsel_b_10 gsel_b_9 gsel_b_8 gsel_b_7 gsel_b_6 gsel_b_5 gsel_b_4 gsel_b_3 gsel_b_2 gsel_b_1 gsel_b_0
 + pth[3] pth[2] pth[1] pth[0] qm_core
 
 * GAIN-TAP GATE DRIVERS
 xtapdrive vcc_sw vss
 + gsel[15] gsel[14] gsel[13] gsel[12] gsel[11] gsel[10] gsel[9] gsel[8] gsel[7] gsel[6] gsel[5] gsel[4] gsel[3] gsel[2] gsel[1] gsel[0]
-+ gsel_b[15] gsel_b[14] gsel_b[13] gsel_b[12] gsel_b[11] gsel_b[10] gsel_b[9] gsel_b[8] gsel_b[7] gsel_b[6] gsel_b[5] gsel_b[4] gsel_b[3] gsel_b[2] gsel_b[1] gsel_b[0] qm_tapdrive
++ gsel_b_15 gsel_b_14 gsel_b_13 gsel_b_12 gsel_b_11 gsel_b_10 gsel_b_9 gsel_b_8 gsel_b_7 gsel_b_6 gsel_b_5 gsel_b_4 gsel_b_3 gsel_b_2 gsel_b_1 gsel_b_0 qm_tapdrive
 
 * IF POLYPHASE FILTER AND OUTPUT
 xppf vss iout_p iout_n qout_p qout_n if_0 if_90 if_180 if_270 qm_ppf

@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -155,6 +156,7 @@ def test_break_keeps_other_lines():
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "netlist"
 LEVELS = [ROOT / "spice" / "quadmix.spice", ROOT / "spice" / "qm_analog.spice", ROOT / "benches" / "dut.inc"]
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 def test_every_instance_fits_its_subcircuit():
@@ -162,7 +164,7 @@ def test_every_instance_fits_its_subcircuit():
     cells = sorted(BUILT.glob("*.spice"))
     assert len(cells) >= 7, "run make netlists first"
     netlist = {}
-    for path in cells + LEVELS:
+    for path in [STDCELLS] + cells + LEVELS:
         netlist |= subcircuits(path.read_text())
     checked = 0
     for name, (ports, lines) in netlist.items():
@@ -172,4 +174,4 @@ def test_every_instance_fits_its_subcircuit():
                 nodes = [word for word in words[1:] if "=" not in word][:-1]
                 assert len(nodes) == len(netlist[model][0]), f"{words[0]} in {name}: {len(nodes)} nodes for {model}"
                 checked += 1
-    assert checked > 20
+    assert checked > 30  # the decoder's cells and the analog hierarchy

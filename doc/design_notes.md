@@ -6,9 +6,10 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 - **The filter passed the image.** The first polyphase filter took each output's capacitor from the phase 90 degrees behind, which passes the sequence with Q leading I, and the wanted tone has Q lagging. The wanted tone came out 20 dB below the image. We now take the capacitor from the phase ahead.
 - **Image rejection stuck near 22 dB with nominal devices.** The quad collectors carry LO and RF leakage at 5 GHz. The filter capacitors are shorts there, so that leakage reached the IF followers, which mixed it down to 30 MHz and bypassed the filter's null. A 1 pF capacitor on each collector (30 ohm at 5 GHz, a pole near 210 MHz on 750 ohm) brought the rejection to 58 dB at typical, at a cost of 0.8 dB of gain.
-- **Too little LO at the quad bases.** With 0.5 mA output followers and a 200 ohm termination, the quad bases saw 0.285 V peak differential at typical, under the 0.32 V that the LO-amplitude budget asks for at 85 C. The follower emitter carries about 100 fF of phase bank, wiring and quad base, which took the follower close to cut-off on every cycle (16 degrees of lag). The output followers now run at 0.75 mA, and the LO termination is 250 ohm differential, which gives 0.31 V at typical. The margin at 85 C is still thin and is reported by the mix bench.
-
-- **The LO input followers nearly cut off at slow.** At slow the PTAT currents are 0.7 of typical, and 1.05 mA of follower bias fell short of the RC-CR and sink-branch peak current; the least emitter current was 0.008 mA. The followers now carry 1.7 mA (34 nbias units) and the sink isolation is 500 ohm, which raised the least current to 0.072 mA at slow (run M-slow). That is still under the 20% of bias that the design review asks for, so the case stays open in signoff/pending.
+- **Too little LO at the quad bases.** With the 200 ohm termination the LO pins see 0.60 V peak differential, and the chain loses half of it before the quads. The output-follower bases and the wiring put about 15 fF on each RC-CR node, so the loaded network passes 0.63 of its input instead of 0.71, and at fast the RC product is 0.81 of typical, which left the Q side at 0.276 V in a development deck. The RC-CR capacitors are now 74 fF, so that the loaded network gives equal I and Q at fast, where the quads have the least drive. The input-follower sink isolation went from 500 to 650 ohm and the output-follower one from 270 ohm to 1 k, the output-follower and quad-base bias resistors from 5 k and 3 k to 20 k and 10 k, the LO couplings from 2 to 3 pF, and the input followers from Nx=2 to Nx=4. The quad bases now see 0.308 V at fast, still under the 0.32 V that the LO-amplitude budget asks for, so the case stays open in signoff/pending.
+- **Larger LO couplings broke the VCE limit on wake-up.** With 1 pF couplings behind the 20 k and 10 k bias resistors, the follower and quad bases lagged the vcc_sw ramp by time constants of 20 and 10 ns. The Q-side output followers reached 1.84 V of VCE and the I quads 1.66 V at tt, -40 C, 2.625 V in a development deck, although the same couplings gave 0.321 V of LO at fast. The RC-CR now returns to vlo instead of vss, so the Q-side couplings follow the ramp, and the couplings are 0.15 pF into the follower bases (3 ns) and 0.5 pF into the quad bases (5 ns). The largest VCE over that wake-up is now 1.40 V, in the I quads. vlo is a virtual ground for the differential LO, so the return does not move the 90 degrees.
+- **The LO followers still cut off at slow.** The PTAT currents at slow are 0.69 of typical, not the 0.78 of temperature alone, because the PTAT resistor is 10% high at the wcs corner. Each input follower has 1.03 mA there, and the RC-CR draws about 0.75 mA peak while the sink branch draws another 0.26 mA, since the sink's drain capacitance makes R19 an AC path to ground. Its least emitter current is 0.013 mA. The Q-side output followers have 0.48 mA and reach 0.012 mA at phase code 15, 0.059 mA at code 8 and 0.168 mA at code 0, all in a development deck. Larger sink isolation is limited by the sink VDS at fast, and more follower current does not fit the 12 mA supply limit, so both cases stay open in signoff/pending.
+- **The phase step came out smaller than the 3 fF unit promised.** Each LO output follower has about 75 ohm of output impedance, so the bank turns the Q drive by about 0.14 degree per fF, and 3 fF units would give about 0.42 degree a code. The units are 3.6 fF, which gives 0.48 to 0.57 degree a code at typical.
 - **Trimmed image rejection missed at slow.** With seed 3 the trim chose codes 8 and 12 and the confirming run at slow read 34.6 dB, while the same codes gave 41.3 dB at typical (run CI-7bd4f97). The trim predicted 55.9 dB for that seed. The code choice stepped both trims together from code 8 to 12 and read the whole change of phase as the phase trim's. The gain tap also moves the load pole, so each gain code turns Q by -0.17 degrees, while the phase trim alone gives 0.63 degrees a code, not the 0.45 degrees that the joint step showed (runs TX-typ). The code choice now steps each trim alone in its own run and predicts every pair of codes from both steps, and the trim-step bench sweeps each trim over its 16 codes with the other at mid-scale.
 - **The trim still leaves about 10 dB that it does not see.** With each trim stepped alone, the confirming runs read 42.7 to 49.0 dB at typical and 38.2 to 42.0 dB at slow, against 51.5 to 59.3 dB predicted from the quad outputs (runs CI-11d3a6e, TR2-slow). A seed whose codes stay at 8 and 8 shows it plainly, with 59.3 dB predicted and 47.6 dB read at typical. The error lies after the quad collectors, where the trim does not measure, and the polyphase filter's own mismatch is the first suspect, which larger filter resistors would cut. That is not run yet. At slow the corner adds its own I/Q error, since the nominal devices read 44.4 dB there with codes 8 and 8. The row is met with 3.2 dB to spare at slow.
 - **The operating point failed at random.** Some runs stopped before their first time point with the timestep too small at the PTAT core's Q2[7]: the confirming trim runs at slow with seeds 1, 2 and 5, and the VCE run at slow, -40 C, 2.375 V (run CI-7bd4f97). Adding one small device in qm_bias moved the failure to the code-choice runs at typical of all five seeds. After the failed Newton start the node list held NaN across the circuit, the core HBTs' thermal nodes included. ngspice's transient operating point, its last fallback, failed from that state, but the same decks converged when it ran alone from zero with the sources on (runs OP-dev). Every simulation now finds its operating point that way, with a 1 us transient at up to 1 ns steps, which costs 12 to 26 CPU seconds a run and gave the same powered-up operating point as a 3 us one to ten digits. pass_source also floated on leakage in power-down, held only by the off M40 and M41, and M50 now holds it at vss there.
@@ -48,4 +49,5 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **XSPICE vectors refused the decoder's pin names.** A node such as gtrim[3] inside an XSPICE vector reads as a nested array. Each code pin reaches its bridge through 1 ohm, and each output leaves through its drive resistor.
 - **The logic testbench failed every vector after the first unknown.** Icarus kept $isunknown of a concatenation true once it had seen an x. The testbench checks gsel and pth separately.
 - **The RF pair stayed off after a wake, with 2.6 V across it.** vrf charges two 3 pF RF coupling capacitors through the 2 kohm base feeds, and it took more than 150 ns to come up. The bleed sources were on from the start, and with no RF current they pulled the RF collectors to vcc_sw. vrf now has its own driver (see Bias), and the largest RF-pair VCE on the start-up bench is 1.13 to 1.40 V (runs S2-typ, S2-slow, S2-fast).
+- **ngspice cannot name the LO output followers.** The instances XQ15[3:0] netlist as XQ15[3] to XQ15[0], and ngspice accepts no brackets in an @ vector, so save and let refuse @q.xcore.xq15[3].qnpn13g2[ic]. The development decks renamed the four instances in their copy of the netlist to read each follower's emitter current.
 - **The slow wake run timed out.** At slow the wake deck, with the transistor decoder and shifters, had used 33 CPU minutes and was not done when its 40-minute limit ran out (run W2-slow), while typical took 23 and fast 19. The P1dB run at slow then ran past its 60-minute limit in run CI-44e61e9, with other simulations beside it. The cause of the slower stepping at slow has not been found. The LO input followers, which nearly cut off on every cycle there (see Mixer core and filter), are the first suspect. The bench limits are now 120 minutes for wake, P1dB and the trim steps, and 60 to 90 minutes for the others.
