@@ -20,7 +20,7 @@ set wr_singlescale
 set wr_vecnames
 save v(if_p) v(if_n)
 * Two 200 ns windows from 400 ns, whole periods of 25, 30, 35 and 40 MHz
-tran 10p 800n 0 10p
+tran 5p 800n 0 5p
 wrdata iip3.txt v(if_p) v(if_n)
 .endc
 .end

@@ -23,7 +23,7 @@ rrfn rf_source_n rf_n 50
 set wr_singlescale
 set wr_vecnames
 save v(if_p) v(if_n) v(envelope)
-tran 10p 660n 0 10p
+tran 5p 660n 0 5p
 wrdata p1db.txt v(if_p) v(if_n) v(envelope)
 .endc
 .end

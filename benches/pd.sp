@@ -1,10 +1,10 @@
 * quadmix pd bench: power-down current of vcc and vddd, from a transient
-.include ../spice/qm_analog.spice
-.include dut.inc
+.include ../spice/quadmix.spice
 .include harness.inc
 
-* DEVICE, DECODER IN d_cosim
-xdut vcc vddd 0 rf_p rf_n lo_p lo_n if_p if_n pd gtrim[3] gtrim[2] gtrim[1] gtrim[0] ptrim[3] ptrim[2] ptrim[1] ptrim[0] quadmix_cosim
+* DEVICE, ALL TRANSISTORS
+* The decoder's cells leak from vddd, so they take part here. No LO runs, so they cost little.
+xdut vcc vddd 0 rf_p rf_n lo_p lo_n if_p if_n pd gtrim[3] gtrim[2] gtrim[1] gtrim[0] ptrim[3] ptrim[2] ptrim[1] ptrim[0] quadmix
 
 .param gcode=8 pcode=8 pdhigh=1 release=1 reassert=2 loamp=0
 vrfp rf_source_p 0 0

@@ -29,7 +29,7 @@ def codes(gain, phase):
 # CODE CHOICE AT TYPICAL, SAME SEED
 saved = " ".join(QUAD_NODES)
 body = "\n".join([rf_tone(), ".param frf=5.2e9", LEVELS, codes(MID_CODE, MID_CODE)])
-control = f"save {saved}\ntran 10p {CHOICE_END} 0 10p\nwrdata choice.txt {saved}"
+control = f"save {saved}\ntran 5p {CHOICE_END} 0 5p\nwrdata choice.txt {saved}"
 run(deck("trim code choice at typical, mid-scale codes", typical, body, control), "choice", folder)
 g_mid, phi_mid = quad_errors_agreed(quad_phasors(read_waves(folder / "choice.txt"), CHOICE_END))
 choice = choose_codes(g_mid, phi_mid, GAIN_TRIM_STEP, PHASE_TRIM_STEP)

@@ -30,7 +30,7 @@ def simulate(codes):
     gain_code, phase_code = codes
     name = f"code_g{gain_code}_p{phase_code}"
     body = "\n".join([STIMULUS, f".param gcode={gain_code} pcode={phase_code}"])
-    control = f"save {saved} {currents}\ntran 10p {END} 0 10p\n{sums}\nwrdata {name}.txt {written}"
+    control = f"save {saved} {currents}\ntran 5p {END} 0 5p\n{sums}\nwrdata {name}.txt {written}"
     run(deck(f"trim step, gain code {gain_code}, phase code {phase_code}", header, body, control), name, folder)
     record = read_waves(folder / f"{name}.txt")
     least = min(lowest(record["time"], signal(record, f"follower_{branch}"), END - 100e-9, END) for branch in FOLLOWERS)

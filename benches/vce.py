@@ -30,7 +30,7 @@ probes = hbt_probes(netlist)
 if not probes:
     raise SystemExit("no npn13G2 found in the cells")
 vectors = sorted({f"v({node})" for pair in probes.values() for node in pair if node != "0"})
-control = "\n".join([f"save {' '.join(vectors)}", f"tran 10p {END} 0 5p", f"wrdata vce.txt {' '.join(vectors)}"])
+control = "\n".join([f"save {' '.join(vectors)}", f"tran 5p {END} 0 5p", f"wrdata vce.txt {' '.join(vectors)}"])
 run(deck("VCE of every HBT", header, STIMULUS, control), "vce", folder)
 
 record = read_waves(folder / "vce.txt")

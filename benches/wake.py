@@ -23,7 +23,7 @@ header = Path(given("HEADER")).read_text()
 # ALWAYS ON, FOR THE FINAL AMPLITUDE
 # A separate run, so that a bias tail still rising at the end of the wake record cannot set its own reference
 body = STIMULUS + "\n.param pdhigh=0 release=1"
-run(deck("wake reference, always on", header, body, "save v(if_p) v(if_n)\ntran 10p 200n 0 10p\nwrdata final.txt v(if_p) v(if_n)"),
+run(deck("wake reference, always on", header, body, f"save v(if_p) v(if_n)\ntran 5p {FINAL_END} 0 5p\nwrdata final.txt v(if_p) v(if_n)"),
     "final", folder)
 final_record = read_waves(folder / "final.txt")
 scale = abs(tone(final_record["time"], differential(final_record, "if_p", "if_n"), IF_FREQUENCY, FINAL_END - 1 / IF_FREQUENCY, 1))
@@ -33,7 +33,7 @@ final = 10 ** (agreed([20 * math.log10(value) for value in readings], GAIN_AGREE
 # FROM POWER-DOWN
 # pd falls at RELEASE with a 100 ps edge
 body = STIMULUS + f"\n.param pdhigh=1 release={RELEASE}"
-control = f"save v(if_p) v(if_n) v(pd)\ntran 10p {WAKE_END} 0 10p\nwrdata wake.txt v(if_p) v(if_n) v(pd)"
+control = f"save v(if_p) v(if_n) v(pd)\ntran 5p {WAKE_END} 0 5p\nwrdata wake.txt v(if_p) v(if_n) v(pd)"
 run(deck("wake from power-down", header, body, control), "wake", folder)
 record = read_waves(folder / "wake.txt")
 time = record["time"]

@@ -252,7 +252,8 @@ def lo_lowpass(time, value, lo_frequency, points=64):
     if count <= points:
         raise MeasurementError(f"record of {time[-1] - time[0]:.6g} s is shorter than one LO period")
 
-    uniform = time[0] + step * np.arange(count)
+    # Anchored at the record's end, where the readings are taken
+    uniform = time[-1] - step * np.arange(count - 1, -1, -1)
     resampled = np.interp(uniform, time, value)
     # Trapezoids over exactly one period
     running = np.concatenate(([0.0], np.cumsum((resampled[1:] + resampled[:-1]) / 2)))
