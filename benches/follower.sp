@@ -8,7 +8,7 @@ xdut vcc vddd 0 rf_p rf_n lo_p lo_n if_p if_n pd gtrim[3] gtrim[2] gtrim[1] gtri
 
 * LO ALONE
 * The followers see only the LO, so 30 ns after the operating point hold many whole LO cycles.
-.param gcode=8 pcode=8 pdhigh=0 release=1 reassert=2 loamp=0.8944
+.param gcode=8 pcode=8 pdhigh=0 assert=0.5 release=1 reassert=2 loamp=0.8944
 rrfp rf_p 0 50
 rrfn rf_n 0 50
 

@@ -4,10 +4,11 @@ vddd vddd 0 {vddd}
 
 * CONTROL PINS
 * Static 1.2 V CMOS levels through 1 k, as the receiver's logic would drive them.
-* The deck sets the codes gcode and pcode, and pdhigh, release and reassert: pd starts at
-* pdhigh, falls at release and rises again at reassert.
+* The deck sets the codes gcode and pcode, and pdhigh, assert, release and reassert: pd starts
+* at pdhigh, rises at assert, falls at release and rises again at reassert.
 .func bit(code, n) {floor(code/pow(2, n)) - 2*floor(code/pow(2, n+1))}
-vpd pd_drive 0 pwl(0 {pdhigh*vddd} {release} {pdhigh*vddd} {release+100p} 0 {reassert} 0 {reassert+100p} {vddd})
+vpd pd_drive 0 pwl(0 {pdhigh*vddd} {assert} {pdhigh*vddd} {assert+100p} {vddd} {release} {vddd} {release+100p} 0
++ {reassert} 0 {reassert+100p} {vddd})
 rpd pd_drive pd 1k
 vg3 g3_drive 0 {vddd*bit(gcode, 3)}
 vg2 g2_drive 0 {vddd*bit(gcode, 2)}

@@ -7,7 +7,7 @@
 xdut vcc vddd 0 rf_p rf_n lo_p lo_n if_p if_n pd gtrim[3] gtrim[2] gtrim[1] gtrim[0] ptrim[3] ptrim[2] ptrim[1] ptrim[0] quadmix_cosim
 
 * RF, TWO TONES FROM 100 OHM DIFFERENTIAL
-.param loamp=0.8944 gcode=8 pcode=8 pdhigh=0 release=1 reassert=2 toneamp=0.05030
+.param loamp=0.8944 gcode=8 pcode=8 pdhigh=0 assert=0.5 release=1 reassert=2 toneamp=0.05030
 vrfp rf_source_p 0 sin(0 {toneamp/2} 5.2e9)
 vrfp2 rf_p2 rf_source_p sin(0 {toneamp/2} 5.205e9)
 vrfn rf_source_n 0 sin(0 {-toneamp/2} 5.2e9)

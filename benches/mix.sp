@@ -11,7 +11,7 @@ xdut vcc vddd 0 rf_p rf_n lo_p lo_n if_p if_n pd gtrim[3] gtrim[2] gtrim[1] gtri
 * (5.200 GHz) at the same level from 200 ns. Image first, because its small settled state
 * leaves the wanted tone a start as clean as from zero, while the reverse order would leave
 * the whole wanted response decaying under the image reading.
-.param rfamp=0.02828 loamp=0.8944 gcode=8 pcode=8 pdhigh=0 release=1 reassert=2 switch=200n
+.param rfamp=0.02828 loamp=0.8944 gcode=8 pcode=8 pdhigh=0 assert=0.5 release=1 reassert=2 switch=200n
 vwanted wanted_on 0 pwl(0 0 {switch} 0 {switch+1n} 1)
 brfp rf_source_p 0 v = {rfamp/2}*(v(wanted_on)*sin({2*pi*5.2e9}*time) + (1-v(wanted_on))*sin({2*pi*5.14e9}*time))
 brfn rf_source_n 0 v = {-rfamp/2}*(v(wanted_on)*sin({2*pi*5.2e9}*time) + (1-v(wanted_on))*sin({2*pi*5.14e9}*time))

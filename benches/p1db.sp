@@ -9,7 +9,7 @@ xdut vcc vddd 0 rf_p rf_n lo_p lo_n if_p if_n pd gtrim[3] gtrim[2] gtrim[1] gtri
 * RF FROM 100 OHM DIFFERENTIAL, STEPPED
 * Each step is 73.3 ns: 40 ns to settle, then one IF period measured. The envelope is the
 * open-circuit peak, -40 to -3 dBm available.
-.param frf=5.2e9 loamp=0.8944 gcode=8 pcode=8 pdhigh=0 release=1 reassert=2
+.param frf=5.2e9 loamp=0.8944 gcode=8 pcode=8 pdhigh=0 assert=0.5 release=1 reassert=2
 venvelope envelope 0 pwl(0 0 1.0000n 0.008944 73.3333n 0.008944 74.3333n 0.017846 146.6667n 0.017846
 + 147.6667n 0.035608 220.0000n 0.035608 221.0000n 0.089443 293.3333n 0.089443 294.3333n 0.159054
 + 366.6667n 0.159054 367.6667n 0.224670 440.0000n 0.224670 441.0000n 0.317355 513.3333n 0.317355

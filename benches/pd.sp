@@ -6,7 +6,7 @@
 * The decoder's cells leak from vddd, so they take part here. No LO runs, so they cost little.
 xdut vcc vddd 0 rf_p rf_n lo_p lo_n if_p if_n pd gtrim[3] gtrim[2] gtrim[1] gtrim[0] ptrim[3] ptrim[2] ptrim[1] ptrim[0] quadmix
 
-.param gcode=8 pcode=8 pdhigh=1 release=1 reassert=2 loamp=0
+.param gcode=8 pcode=8 pdhigh=1 assert=0.5 release=1 reassert=2 loamp=0
 vrfp rf_source_p 0 0
 vrfn rf_source_n 0 0
 rrfp rf_source_p rf_p 50

@@ -10,7 +10,7 @@ from quadmix.measure import irr_db, lo_lowpass, lowpass_response, read_waves, to
 from quadmix.spicerun import deck, given, rf_tone, run
 
 END = 600e-9
-LEVELS = ".param rfamp=0.02828 loamp=0.8944 gcode=8 pcode=8 pdhigh=0 release=1 reassert=2"
+LEVELS = ".param rfamp=0.02828 loamp=0.8944 gcode=8 pcode=8 pdhigh=0 assert=0.5 release=1 reassert=2"
 
 folder = Path(given("DIR"))
 header = Path(given("HEADER")).read_text()

@@ -15,7 +15,7 @@ IMAGE_END = 200e-9  # as benches/mix.sp
 WANTED_END = 400e-9
 RESIDUE = 1e-4
 IRR_AGREEMENT_DB = 0.5
-LEVELS = ".param rfamp=0.02828 loamp=0.8944 pdhigh=0 release=1 reassert=2"
+LEVELS = ".param rfamp=0.02828 loamp=0.8944 pdhigh=0 assert=0.5 release=1 reassert=2"
 
 folder = Path(given("DIR"))
 corner_header = Path(given("HEADER")).read_text()

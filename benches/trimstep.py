@@ -11,7 +11,7 @@ from quadmix.spicerun import deck, given, rf_tone, run
 from quadmix.trim import CODES, MID_CODE, joint_half_step_irr_db, trim_step
 
 END = 135e-9  # four IF periods after the low-pass's first LO period
-STIMULUS = rf_tone() + "\n.param frf=5.2e9 rfamp=0.02828 loamp=0.8944 pdhigh=0 release=1 reassert=2"
+STIMULUS = rf_tone() + "\n.param frf=5.2e9 rfamp=0.02828 loamp=0.8944 pdhigh=0 assert=0.5 release=1 reassert=2"
 CORE = "xdut.xanalog.xcore"
 FOLLOWERS = {"ip": 15, "in": 16, "qp": 17, "qn": 18}  # branch -> output follower XQ number
 WORKERS = 3

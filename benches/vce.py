@@ -9,13 +9,14 @@ from quadmix.measure import lowest, read_waves, worst
 from quadmix.netlist import hbt_probes, subcircuits
 from quadmix.spicerun import ANALOG, TOP, deck, given, run
 
-RELEASE = 10e-9
-REASSERT = 90e-9  # 80 ns on; the block bench settles its lines in 70 ns, the RF load on vrf takes longer
-END = 130e-9
+ASSERT = 1e-9  # the operating point is found powered up, see benches/wake.py
+RELEASE = 60e-9
+REASSERT = 140e-9  # 80 ns on; the block bench settles its lines in 70 ns, the RF load on vrf takes longer
+END = 180e-9
 QUADS = [f"xdut.xanalog.xcore.xq{number}" for number in range(5, 13)]
 STIMULUS = "\n".join([
-    ".param frf=5.2e9 rfamp=0.1591 loamp=0.8944 gcode=8 pcode=8 pdhigh=1",  # -15 dBm RF and 0 dBm LO
-    f".param release={RELEASE} reassert={REASSERT}",
+    ".param frf=5.2e9 rfamp=0.1591 loamp=0.8944 gcode=8 pcode=8 pdhigh=0",  # -15 dBm RF and 0 dBm LO
+    f".param assert={ASSERT} release={RELEASE} reassert={REASSERT}",
     "vrfp rf_source_p 0 sin(0 {rfamp/2} {frf})",
     "vrfn rf_source_n 0 sin(0 {-rfamp/2} {frf})",
     "rrfp rf_source_p rf_p 50",

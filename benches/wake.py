@@ -10,19 +10,20 @@ from quadmix.measure import MeasurementError, agreed, envelope, lo_lowpass, read
 from quadmix.spicerun import deck, given, rf_tone, run
 
 FINAL_END = 200e-9
-RELEASE = 20e-9
+ASSERT = 1e-9
+RELEASE = 80e-9
 WAKE_END = 400e-9
 STEP = 1e-9
 RESIDUE = 1e-4
 GAIN_AGREEMENT_DB = 0.05
-STIMULUS = "\n".join([rf_tone(), ".param frf=5.2e9 rfamp=0.02828 loamp=0.8944 gcode=8 pcode=8 reassert=1"])
+STIMULUS = "\n".join([rf_tone(), ".param frf=5.2e9 rfamp=0.02828 loamp=0.8944 gcode=8 pcode=8 reassert=2"])
 
 folder = Path(given("DIR"))
 header = Path(given("HEADER")).read_text()
 
 # ALWAYS ON, FOR THE FINAL AMPLITUDE
 # A separate run, so that a bias tail still rising at the end of the wake record cannot set its own reference
-body = STIMULUS + "\n.param pdhigh=0 release=1"
+body = STIMULUS + "\n.param pdhigh=0 assert=0.5 release=1"
 run(deck("wake reference, always on", header, body, f"save v(if_p) v(if_n)\ntran 5p {FINAL_END} 0 5p\nwrdata final.txt v(if_p) v(if_n)"),
     "final", folder)
 final_record = read_waves(folder / "final.txt")
@@ -31,14 +32,18 @@ readings = [abs(reading) for reading in if_readings_at(final_record, FINAL_END, 
 final = 10 ** (agreed([20 * math.log10(value) for value in readings], GAIN_AGREEMENT_DB, "final amplitude") / 20)
 
 # FROM POWER-DOWN
-# pd falls at RELEASE with a 100 ps edge
-body = STIMULUS + f"\n.param pdhigh=1 release={RELEASE}"
+# The operating point is found powered up and pd rises at once. An operating point found
+# powered down fails at 85 C: once d_cosim first reports, ngspice solves again from the old
+# solution and the PTAT core's self-heating nodes turn NaN. By the release every line and
+# coupling has settled in power-down. pd falls at RELEASE with a 100 ps edge.
+body = STIMULUS + f"\n.param pdhigh=0 assert={ASSERT} release={RELEASE}"
 control = f"save v(if_p) v(if_n) v(pd)\ntran 5p {WAKE_END} 0 5p\nwrdata wake.txt v(if_p) v(if_n) v(pd)"
 run(deck("wake from power-down", header, body, control), "wake", folder)
 record = read_waves(folder / "wake.txt")
 time = record["time"]
 pin = signal(record, "v(pd)")
-falling = [index for index in range(1, len(pin)) if pin[index - 1] >= pin.max() / 2 > pin[index]]
+falling = [index for index in range(1, len(pin)) if pin[index - 1] >= pin.max() / 2 > pin[index]
+           and time[index] > ASSERT]
 if not falling:
     raise MeasurementError("pd never falls in the wake record")
 release = time[falling[0]]

@@ -39,10 +39,10 @@ class TrimStep(NamedTuple):
     phase: float  # change of phi, degrees
 
 
-# Each trim's step at mid-scale, nominal devices, typical (the trimstep bench prints them).
+# Each trim's step at mid-scale, nominal devices, typical, as the trimstep bench printed them (run TS-typ).
 # Mismatch moves a step by far less than the half code that rounding already allows.
-GAIN_TRIM_STEP = TrimStep(0.0110, -0.16)
-PHASE_TRIM_STEP = TrimStep(0.0005, 0.56)
+GAIN_TRIM_STEP = TrimStep(0.01082, -0.165)
+PHASE_TRIM_STEP = TrimStep(-0.00003, 0.474)
 
 
 class TrimChoice(NamedTuple):
