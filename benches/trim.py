@@ -10,7 +10,7 @@ from quadmix.spicerun import ROOT, deck, given, image_then_wanted, rf_tone, run
 from quadmix.trim import (GAIN_TRIM_STEP, MID_CODE, PHASE_TRIM_STEP, choose_codes, code_margin, typical_corner,
                           typical_header)
 
-CHOICE_END = 135e-9  # four IF periods after the low-pass's first LO period
+CHOICE_END = 168.7e-9  # four IF periods after the gain-tap lines settle from the operating point (35 ns)
 IMAGE_END = 200e-9  # as benches/mix.sp
 WANTED_END = 400e-9
 RESIDUE = 1e-4

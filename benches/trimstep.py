@@ -10,7 +10,7 @@ from quadmix.measure import lowest, read_waves, signal
 from quadmix.spicerun import deck, given, rf_tone, run
 from quadmix.trim import CODES, MID_CODE, joint_half_step_irr_db, trim_step
 
-END = 135e-9  # four IF periods after the low-pass's first LO period
+END = 168.7e-9  # four IF periods after the gain-tap lines settle from the operating point (35 ns)
 STIMULUS = rf_tone() + "\n.param frf=5.2e9 rfamp=0.02828 loamp=0.8944 pdhigh=0 assert=0.5 release=1 reassert=2"
 CORE = "xdut.xanalog.xcore"
 FOLLOWERS = {"ip": 15, "in": 16, "qp": 17, "qn": 18}  # branch -> output follower XQ number

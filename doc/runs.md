@@ -1,6 +1,23 @@
 # Runs
 
-Every figure in the documents names one of these runs. Each is a `signoff sim` of one bench, or a plain ngspice run where the table says so, on the schematic netlists that `make netlists` builds from the commit given. Nominal devices unless seeds are named.
+Every figure in the documents names one of these runs. Each is a `signoff sim` of one bench at the corner given, or a plain ngspice run where the table says so, on the schematic netlists that `make netlists` builds from the commit given. Nominal devices unless seeds are named. CPU times are user seconds of one ngspice thread on the 8-core development machine, with other simulations beside them.
+
+| Run | Command | Commit | Figures |
+|---|---|---|---|
+| T150 | plain ngspice, one 150 ns transient of the whole circuit at typical, 0 dBm LO and -30 dBm RF, 5 ps maximum step, reltol 1e-4, in a development folder | e7e0825 | 139.6 CPU s, 36786 time points, 78% of it in device evaluation |
+| T150-KLU | the same with the KLU solver | e7e0825 | no result: timestep too small at the initial time point, in an IF follower HBT |
+| RT-typ | plain ngspice, the mix deck of M-typ at reltol 1e-3 and at 1e-4, both by hand, and the mix post | e7e0825 | reltol 1e-3: 263 CPU s, gain 3.61 dB, IRR 45.3 dB; reltol 1e-4: 337 CPU s, gain 3.60 dB, IRR 49.2 dB |
+| M-typ | `signoff sim signoff/quadmix.toml mix --corner typ --samples 0` | e7e0825 | gain 3.60 dB, IRR 49.2 dB, supply 11.16 mA, LO-RF isolation 159 dB (nominal devices), quad-base LO 0.276 V, least input-follower share 0.236, least output-follower share 0.387, least LO sink VDS 0.60 V, largest IF output 1.35 V, selected tap line 0.051 V; with gain code 15: gain 3.91 dB, IRR 27.9 dB |
+| PD-fast | `signoff sim signoff/quadmix.toml pd --corner fast --samples 0` | 15516d6 | power-down current 0.170 uA (vcc 0.082 uA, vddd 0.088 uA, the decoder's cells as transistors) |
+| S-typ | `signoff sim signoff/quadmix.toml startup --corner typ --samples 0` | 7787cf3 | settle 14.2 ns, largest RF-pair VCE 1.34 V |
+| W0-typ | `signoff sim signoff/quadmix.toml wake --corner typ --samples 0`, operating point found powered down | e7e0825 | wake-up 84.5 ns |
+| V0-typ | `signoff sim signoff/quadmix.toml vce --corner typ --samples 0`, operating point found powered down | e7e0825 | 1.28 V and 1.33 V at -40 C (2.375 and 2.625 V), smallest quad VCE 0.70 V; both 85 C runs failed their operating point (timestep too small, NaN in the PTAT core's self-heating) |
+| TS-typ | `signoff sim signoff/quadmix.toml trimstep --corner typ --samples 0` | 15516d6 | half-step IRR 47.3 dB, worst steps 1.21% (gain) and 0.53 degrees (phase), both monotonic; at mid-scale the gain trim gives +1.082% and -0.165 degrees a code and the phase trim -0.003% and +0.474 degrees; least LO output-follower current 0.350 mA at phase code 0 falling to 0.177 mA at code 15 |
+RUNS_NEW
+
+## Runs of the first cut
+
+These runs were made on the first cut, before the tap drivers, the single pd shifter, the binary phase bank and the gate-level decoder, at commits of its own history, which this repository does not hold. The design notes cite them for the failures that led to the present design.
 
 | Run | Command | Commit | Figures |
 |---|---|---|---|
