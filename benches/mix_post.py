@@ -7,8 +7,8 @@ from quadmix.bench import (IF_FREQUENCY, LO_FREQUENCY, differential, if_readings
                            signal, waves)
 from quadmix.measure import MeasurementError, agreed, average, gain_db, irr_db, lowest, tone
 
-IMAGE_END = 200e-9  # the deck's tone switch
-WANTED_END = 400e-9
+IMAGE_END = 250e-9  # the deck's tone switch
+WANTED_END = 450e-9
 RF_WINDOW = 100e-9  # whole cycles of 5.200, 5.170 and 5.140 GHz alike
 RESIDUE = 1e-4  # share of the wanted output below which a second difference is residue
 IRR_AGREEMENT_DB = 0.5

@@ -10,9 +10,9 @@ from quadmix.spicerun import ROOT, deck, given, image_then_wanted, rf_tone, run
 from quadmix.trim import (GAIN_TRIM_STEP, MID_CODE, PHASE_TRIM_STEP, choose_codes, code_margin, typical_corner,
                           typical_header)
 
-CHOICE_END = 168.7e-9  # four IF periods after the gain-tap lines settle from the operating point (35 ns)
-IMAGE_END = 200e-9  # as benches/mix.sp
-WANTED_END = 400e-9
+CHOICE_END = 201.7e-9  # four IF periods from 68 ns, a period after the gain-tap lines settle (35 ns)
+IMAGE_END = 250e-9  # as benches/mix.sp
+WANTED_END = 450e-9
 RESIDUE = 1e-4
 IRR_AGREEMENT_DB = 0.5
 LEVELS = ".param rfamp=0.02828 loamp=0.8944 pdhigh=0 assert=0.5 release=1 reassert=2"

@@ -22,12 +22,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=header_gate}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vcc_sw}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vcc}
 T {480 x 10 um, 11 mV drop at 8 mA at slow} 130 -15 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M10 w=10u l=0.4u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M10 w=40u l=0.4u ng=4 m=1 as=8.16p ad=6.8p ps=48.16u pd=40.8u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=vcc}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=pd_hv_b}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=header_gate}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vcc}
-T {charges the header gate on power-down} 130 185 0 0 0.20 0.20 {}
+T {charges the header gate in 5 ns on power-down, so vcc_sw falls before vrf does} 130 185 0 0 0.20 0.20 {}
 C {sg13g2_pr/rppd.sym} 0 380 0 0 {name=R2 w=1u l=13.27u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 350 0 1 {name=l9 lab=header_gate}
 C {lab_pin.sym} 0 410 0 1 {name=l10 lab=gate_pull}
@@ -166,12 +166,12 @@ C {lab_pin.sym} 2880 600 0 0 {name=l92 lab=pbias}
 C {lab_pin.sym} 2920 630 0 1 {name=l93 lab=pbias}
 C {lab_pin.sym} 2920 600 0 1 {name=l94 lab=vcc_sw}
 T {two user units, VSG 1.3 V} 3030 585 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3460 600 0 0 {name=M28 w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3480 570 0 1 {name=l95 lab=pbias}
-C {lab_pin.sym} 3440 600 0 0 {name=l96 lab=pd_hv}
-C {lab_pin.sym} 3480 630 0 1 {name=l97 lab=vcc_sw}
-C {lab_pin.sym} 3480 600 0 1 {name=l98 lab=vss}
-T {ties pbias to vcc_sw in power-down} 3590 585 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3460 600 0 0 {name=M28 w=4u l=0.4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3480 570 0 1 {name=l95 lab=vcc_sw}
+C {lab_pin.sym} 3440 600 0 0 {name=l96 lab=pd_hv_b}
+C {lab_pin.sym} 3480 630 0 1 {name=l97 lab=pbias}
+C {lab_pin.sym} 3480 600 0 1 {name=l98 lab=vcc_sw}
+T {turns the bleed off at the pd edge, while vcc_sw is still high; a PMOS, because an NMOS here has no VGS until vcc_sw falls} 3590 585 0 0 0.20 0.20 {}
 T {wire loads} 3150 700 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 3150 800 0 0 {name=C9 model=cparasitic C=100f spiceprefix=X}
 C {lab_pin.sym} 3150 770 0 1 {name=l99 lab=pbias}

@@ -54,7 +54,7 @@ def run(text, name, folder):
     return log
 
 
-def image_then_wanted(switch="200n"):
+def image_then_wanted(switch="250n"):
     """RF from 100 ohm: the image tone, then from switch the wanted tone at the same level (as benches/mix.sp)."""
     tones = "(v(wanted_on)*sin({2*pi*5.2e9}*time) + (1-v(wanted_on))*sin({2*pi*5.14e9}*time))"
     return "\n".join([
