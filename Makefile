@@ -11,9 +11,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/trim_decoder.spice bu
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON := python3
 
-.PHONY: all netlists devices sim settling test logic flow check clean
+.PHONY: all netlists model devices sim settling test logic flow check clean
 
-all: netlists
+all: netlists model
 
 netlists: $(NETLISTS)
 
@@ -26,6 +26,13 @@ build/netlist/%.spice: cells/%.sch tools/subckt.py
 	@mkdir -p build/xschem build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	$(PYTHON) tools/subckt.py build/xschem/$*.spice $@
+
+# VERILOG-A MODEL
+model: build/model/quadmix.osdi
+
+build/model/quadmix.osdi: model/quadmix.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # TRIM DECODER
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
@@ -79,7 +86,7 @@ settling: netlists
 	signoff sim signoff/quadmix.toml settling --corner slow --samples 0
 	$(PYTHON) tools/settling_plot.py doc/settling.png
 
-check: netlists devices test logic
+check: netlists model devices test logic
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

@@ -51,3 +51,12 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **The RF pair stayed off after a wake, with 2.6 V across it.** vrf charges two 3 pF RF coupling capacitors through the 2 kohm base feeds, and it took more than 150 ns to come up. The bleed sources were on from the start, and with no RF current they pulled the RF collectors to vcc_sw. vrf now has its own driver (see Bias), and the largest RF-pair VCE on the start-up bench is 1.13 to 1.40 V (runs S2-typ, S2-slow, S2-fast).
 - **ngspice cannot name the LO output followers.** The instances XQ15[3:0] netlist as XQ15[3] to XQ15[0], and ngspice accepts no brackets in an @ vector, so save and let refuse @q.xcore.xq15[3].qnpn13g2[ic]. The development decks renamed the four instances in their copy of the netlist to read each follower's emitter current.
 - **The slow wake run timed out.** At slow the wake deck, with the transistor decoder and shifters, had used 33 CPU minutes and was not done when its 40-minute limit ran out (run W2-slow), while typical took 23 and fast 19. The P1dB run at slow then ran past its 60-minute limit in run CI-44e61e9, with other simulations beside it. The cause of the slower stepping at slow has not been found. The LO input followers, which nearly cut off on every cycle there (see Mixer core and filter), are the first suspect. The bench limits are now 120 minutes for wake, P1dB and the trim steps, and 60 to 90 minutes for the others.
+
+## Model
+
+- **OpenVAF crashed on the model.** It stopped with an internal error ("invalid real operation ifcast") on laplace_nd coefficient lists written as integers, such as {1} and {0, tau}. Every coefficient is now a real literal (1.0, 0.0).
+- **The Q path of the model was silent.** laplace_nd with a numerator that starts with 0.0, the high-pass s tau / (1 + s tau), compiled but returned zero at every time point, so Q and the filter's cross terms were lost. Each high-pass is now written as its input less the matching low-pass.
+- **The model bench could not import its own parameter code.** Python took benches/model.py, the script itself, for the package model, because a folder without __init__.py yields to any module of that name on the path. model/ now has an empty __init__.py.
+- **The model's I/Q gain ratio came out 0.6% off its parameter.** The model makes its quadrature LO with an RC-CR at 5.17 GHz, and gear integration at a 5 ps step misplaces that pole enough to unbalance I and Q. A model reading of g = 1.0087 gave back 1.0146 at typical. The model runs now take a 1 ps step, which gives back 1.0089 and still costs only seconds.
+- **The filter gain read 0.24 dB low in an AC analysis.** Sign-off finds every operating point by a transient (the init line of signoff/quadmix.toml), and an AC sweep after it gave the IF filter, loaded by qm_ifbuf, -1.96 dB of wanted-sequence gain at typical and -2.60 dB at slow, against -1.72 dB from the same deck with ngspice's own operating point. The node voltages of the two operating points agreed to 0.1 mV. A 300 ns transient of the same deck at 30 MHz reads -1.72 dB, and the model with the AC figure missed the transistors by 0.31 dB at typical and 1.01 dB at slow. The model bench now takes the filter and follower gains from that transient, and only the image nulls from an AC sweep, since they depend on the RC products alone. The cause inside ngspice is not known, and other AC benches run under the same init line.
+- **The model bench failed at fast on its own P1dB.** The fitted law at fast (rf_sat = 0.47 V) compresses by only 0.91 dB at -3 dBm, the top step of the p1db bench's envelope, so the P1dB reading refused the sweep and the whole bench exited. The model's sweep now goes on to +6 dBm, which costs the model nothing, and reads -2.7 dBm at fast.
