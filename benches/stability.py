@@ -16,7 +16,7 @@ PROBE = "v.xanalog.xbias.vloop"
 INJECTION = "i.xanalog.xbias.iloop"
 SWEEP = "dec 50 1k 10G"
 GAIN_TAPS = 16
-PHASE_STEPS = 15
+PHASE_BITS = 4
 
 folder = Path(given("DIR"))
 header = Path(given("HEADER")).read_text()
@@ -28,16 +28,16 @@ cells = Path(given("NETLIST")).read_text()
 analog = "\n".join(copy_subcircuit(ANALOG.read_text(), "qm_analog", "qm_analog_loop", {"qm_bias": "qm_bias_loop"}))
 
 # SUPPLIES AND CONTROL LINES
-# Powered up, with the trim lines held where the decoder puts them for mid-scale codes:
-# one gain tap on (its gsel_b low) and the lower half of the phase bank on.
-gain_lines = [f"vgsel_b_{tap} gsel_b_{tap} 0 {{{'0' if tap == MID_CODE else 'vdd'}}}" for tap in range(GAIN_TAPS)]
-phase_lines = [f"vpth_{step} pth_{step} 0 {{{'vddd' if step < MID_CODE else '0'}}}" for step in range(PHASE_STEPS)]
-pins = " ".join([*(f"gsel_b_{tap}" for tap in reversed(range(GAIN_TAPS))),
-                 *(f"pth_{step}" for step in reversed(range(PHASE_STEPS)))])
+# Powered up, with the decoder's outputs held where it puts them for mid-scale codes: one gain
+# tap selected and phase bit 3 on.
+gain_lines = [f"vgsel_{tap} gsel_{tap} 0 {{{'vddd' if tap == MID_CODE else '0'}}}" for tap in range(GAIN_TAPS)]
+phase_lines = [f"vpth_{bit} pth_{bit} 0 {{{'vddd' if (MID_CODE >> bit) & 1 else '0'}}}" for bit in range(PHASE_BITS)]
+pins = " ".join([*(f"gsel_{tap}" for tap in reversed(range(GAIN_TAPS))),
+                 *(f"pth_{bit}" for bit in reversed(range(PHASE_BITS)))])
 body = "\n".join([
     "vcc vcc 0 {vdd}",
-    "vpd pd_hv 0 0",
-    "vpd_b pd_hv_b 0 {vdd}",
+    "vddd vddd 0 {vddd}",
+    "vpd pd 0 0",
     *gain_lines,
     *phase_lines,
     "",
@@ -49,7 +49,7 @@ body = "\n".join([
     "rload if_p if_n 1k",
     "cload_p if_p 0 1p",
     "cload_n if_n 0 1p",
-    f"xanalog vcc 0 rf_p rf_n lo_p lo_n if_p if_n pd_hv pd_hv_b {pins} qm_analog_loop",
+    f"xanalog vcc vddd 0 rf_p rf_n lo_p lo_n if_p if_n pd {pins} qm_analog_loop",
 ])
 
 
