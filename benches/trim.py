@@ -5,7 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from quadmix.bench import QUAD_NODES, differential, if_readings_at, quad_errors_agreed, quad_phasors, report
-from quadmix.measure import agreed, irr_db, read_waves, tone
+from quadmix.measure import irr_agreed, read_waves, tone
 from quadmix.spicerun import ROOT, deck, given, image_then_wanted, rf_tone, run
 from quadmix.trim import (GAIN_TRIM_STEP, MID_CODE, PHASE_TRIM_STEP, choose_codes, code_margin, typical_corner,
                           typical_header)
@@ -15,6 +15,7 @@ IMAGE_END = 250e-9  # as benches/mix.sp
 WANTED_END = 450e-9
 RESIDUE = 1e-4
 IRR_AGREEMENT_DB = 0.5
+IRR_LIMIT_DB = 35  # the specification's image rejection after trim
 LEVELS = ".param rfamp=0.02828 loamp=0.8944 pdhigh=0 assert=0.5 release=1 reassert=2"
 
 folder = Path(given("DIR"))
@@ -46,7 +47,7 @@ record = read_waves(folder / "trimmed.txt")
 scale = abs(tone(record["time"], differential(record, "if_p", "if_n"), 30e6, WANTED_END - 1 / 30e6, 1))
 wanted = if_readings_at(record, WANTED_END, RESIDUE * scale)
 image = if_readings_at(record, IMAGE_END, RESIDUE * scale)
-report("irr_db", agreed([irr_db(w, i) for w, i in zip(wanted, image)], IRR_AGREEMENT_DB, "image rejection"))
+report("irr_db", irr_agreed(wanted, image, IRR_AGREEMENT_DB, IRR_LIMIT_DB))
 report("code_margin", code_margin(choice.gain_code, choice.phase_code))
 report("gain_code", choice.gain_code)
 report("phase_code", choice.phase_code)

@@ -312,6 +312,31 @@ def agreed(readings, tolerance, name):
     return readings[-1]
 
 
+def irr_agreed(wanted_readings, image_readings, tolerance_db, reference_db):
+    """Image rejection of the last reading pair, once the last two pairs agree.
+
+    Two readings agree when their rejections differ by at most tolerance_db, or when their
+    image amplitudes, each taken against its wanted amplitude, differ by less than
+    tolerance_db would move an image at reference_db (the row's limit). Near the limit the
+    rule is the plain one. Far above it, an image of -55 dB need not hold still to 0.5 dB,
+    which would ask for a precision far below the residues of the record.
+    """
+    pairs = list(zip(wanted_readings, image_readings))
+    if len(pairs) < 2 or len(pairs) != len(wanted_readings) or len(pairs) != len(image_readings):
+        raise MeasurementError(f"two successive pairs of readings needed, got {len(wanted_readings)} "
+                               f"and {len(image_readings)}")
+    tolerance = _positive(tolerance_db, "tolerance")
+    reference = _number(reference_db, "reference")
+    shares = [_amplitude(image, "image amplitude") / _amplitude(wanted, "wanted amplitude") for wanted, image in pairs]
+    rejections = [-20 * math.log10(share) for share in shares]
+    allowed = (10 ** (tolerance / 20) - 1) * 10 ** (-reference / 20)
+    if abs(rejections[-1] - rejections[-2]) > tolerance and abs(shares[-1] - shares[-2]) > allowed:
+        raise NotSettled(f"image rejection: successive readings {rejections[-2]:.4g} and {rejections[-1]:.4g} dB "
+                         f"differ by more than {tolerance:g} dB, and the image moved by {abs(shares[-1] - shares[-2]):.3g} "
+                         f"of the wanted output, over {allowed:.3g}")
+    return rejections[-1]
+
+
 # FIGURES
 
 def gain_db(output_amplitude, input_amplitude):

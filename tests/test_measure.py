@@ -424,3 +424,52 @@ def test_iip3_windows_garbled():
         iip3_windows(time, value, -25, (30e6, 35e6), (400e-9, 550e-9))
     with pytest.raises(MeasurementError):
         iip3_windows(time, value, -25, (30e6, 35e6), (400e-9,))
+
+
+# IMAGE REJECTION AGREEMENT
+
+from quadmix.measure import irr_agreed  # noqa: E402
+
+
+def images(*rejections_db, wanted=0.02):
+    return [wanted] * len(rejections_db), [wanted * 10 ** (-value / 20) for value in rejections_db]
+
+
+def test_irr_agreed_near_the_limit_both_orders():
+    assert irr_agreed(*images(36.0, 36.4), 0.5, 35) == pytest.approx(36.4)
+    assert irr_agreed(*images(36.4, 36.0), 0.5, 35) == pytest.approx(36.0)
+    for pair in (36.0, 36.7), (36.7, 36.0):
+        with pytest.raises(NotSettled):
+            irr_agreed(*images(*pair), 0.5, 35)
+
+
+def test_irr_agreed_far_above_the_limit():
+    # 54 and 55.5 dB differ by 1.5 dB, but the image moved by 0.0003 of the wanted output,
+    # less than 0.5 dB of an image at 35 dB (0.00105)
+    assert irr_agreed(*images(54.0, 55.5), 0.5, 35) == pytest.approx(55.5)
+    assert irr_agreed(*images(55.5, 54.0), 0.5, 35) == pytest.approx(54.0)
+
+
+def test_irr_agreed_catches_a_settling_image_at_the_limit():
+    # A true 33 dB image still decaying from 41 dB must not pass as settled
+    with pytest.raises(NotSettled):
+        irr_agreed(*images(41.0, 36.0), 0.5, 35)
+    with pytest.raises(NotSettled):
+        irr_agreed(*images(36.0, 41.0), 0.5, 35)
+
+
+def test_irr_agreed_reads_the_last_pair_and_takes_phasors():
+    wanted = [0.02 * cmath.exp(0.3j), 0.021 * cmath.exp(0.3j)]
+    image = [0.02 * 10 ** (-2), 0.021 * 10 ** (-2.01)]
+    assert irr_agreed(wanted, image, 0.5, 35) == pytest.approx(40.2)
+
+
+def test_irr_agreed_garbled():
+    with pytest.raises(MeasurementError):
+        irr_agreed([0.02], [0.0002], 0.5, 35)
+    with pytest.raises(MeasurementError):
+        irr_agreed([0.02, 0.02], [0.0002], 0.5, 35)
+    with pytest.raises(MeasurementError):
+        irr_agreed([0.02, None], [0.0002, 0.0002], 0.5, 35)
+    with pytest.raises(MeasurementError):
+        irr_agreed([0.02, 0.02], [0.0002, float("nan")], 0.5, 35)

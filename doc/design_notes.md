@@ -29,6 +29,8 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **The RF pair saw 2.2 V after a wake.** With the vrf pass device fed from vcc_sw, vrf could only rise with the rail, and the RF bases lagged it behind their 2 kohm feeds while pbias already had the bleed on. The RF collectors followed vcc_sw with the pair off (2.20 V at typical in the bias block deck). M41 is again fed from vcc through M40, whose gate is on the mirror, so vrf comes up with the core before the header opens. The same deck now reads 1.30 V.
 - **Q5 held all of vcc in power-down.** A pass_gate load tied to vcc kept its collector at vcc while vrf sat at 0 V. R14 now runs from pass_source, which M50 holds at vss, so the whole driver rests at 0 V.
 
+- **The RF pair saw 1.55 V at power-down entry.** At 2.625 V and -40 C the vrf driver let go at once on pd, while the header took 20 ns to turn off, so the RF emitters fell while the quad emitters rose (run V1-typ). The NMOS that tied pbias to vcc_sw on pd had no gate drive while vcc_sw was still high, so the bleed stayed on too. M28 is now a PMOS on pd_hv_b, which cuts the bleed at the edge, and M10 is four times wider, so the header gate is charged in about 5 ns. The same point now reads 1.37 V (run V2-typ).
+
 ## Logic and level shifters
 
 - **Yosys write_spice wired every cell wrongly.** It takes the pin order from the Liberty view, with the output last, while the kit's subcircuits put it first. Yosys now writes JSON, and rtl/spice_netlist.py orders pins by name from the kit's subcircuit lines.
@@ -49,8 +51,12 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **XSPICE vectors refused the decoder's pin names.** A node such as gtrim[3] inside an XSPICE vector reads as a nested array. Each code pin reaches its bridge through 1 ohm, and each output leaves through its drive resistor.
 - **The logic testbench failed every vector after the first unknown.** Icarus kept $isunknown of a concatenation true once it had seen an x. The testbench checks gsel and pth separately.
 - **The RF pair stayed off after a wake, with 2.6 V across it.** vrf charges two 3 pF RF coupling capacitors through the 2 kohm base feeds, and it took more than 150 ns to come up. The bleed sources were on from the start, and with no RF current they pulled the RF collectors to vcc_sw. vrf now has its own driver (see Bias), and the largest RF-pair VCE on the start-up bench is 1.13 to 1.40 V (runs S2-typ, S2-slow, S2-fast).
-- **ngspice cannot name the LO output followers.** The instances XQ15[3:0] netlist as XQ15[3] to XQ15[0], and ngspice accepts no brackets in an @ vector, so save and let refuse @q.xcore.xq15[3].qnpn13g2[ic]. The development decks renamed the four instances in their copy of the netlist to read each follower's emitter current.
+- **ngspice could not name the LO output followers.** The instances XQ15[3:0] netlisted as XQ15[3] to XQ15[0], and an @ vector takes no brackets, so no bench could read their currents. They are now four instances, XQ15 to XQ18 for the ip, in, qp and qn branches. The gain-tap lines had the same trouble in v() of a .control line, so qm_analog names them gsel_b_0 to gsel_b_15.
 - **The slow wake run timed out.** At slow the wake deck, with the transistor decoder and shifters, had used 33 CPU minutes and was not done when its 40-minute limit ran out (run W2-slow), while typical took 23 and fast 19. The P1dB run at slow then ran past its 60-minute limit in run CI-44e61e9, with other simulations beside it. The cause of the slower stepping at slow has not been found. The LO input followers, which nearly cut off on every cycle there (see Mixer core and filter), are the first suspect. The bench limits are now 120 minutes for wake, P1dB and the trim steps, and 60 to 90 minutes for the others.
+
+- **An operating point found powered down failed at 85 C.** ngspice solves the operating point with the d_cosim outputs at their starting state, and once the decoder first reports it solves again from that solution. Powered down at 85 C, that second solve put NaN into the PTAT core's self-heating nodes and the run stopped (run V0-typ). Every bench that needs a power-down now finds its operating point powered up and asserts pd at 1 ns. The wake bench releases pd at 80 ns, which reads 80.5 ns of wake-up at typical against 84.5 ns from an operating point found powered down (runs W-typ, W0-typ). The 4 ns are charge that has not yet drained in 79 ns of power-down, and the margin to 300 ns is large, so the shorter power-down stands. The pd bench, with the decoder as transistors and no d_cosim, still starts powered down.
+- **Every run starts with the gain-tap lines settling.** Until Icarus first reports, the decoder's outputs read as every tap and phase bit asserted, so all sixteen tap lines start low and rise through their 100 kohm pull-ups with a 17 ns time constant. The Q load reaches its value about 35 ns into each run (run M-typ). With readings over the four IF periods before 135 ns, the first period held that start, and 4 of 5 code-choice runs failed the 0.05 degree agreement (run TR0-typ). The code-choice runs now end at 202 ns, so their four periods start at 68 ns, and the trim-step runs at 169 ns.
+- **Image readings at 200 ns disagreed near 50 dB.** With a seed that the trim brings to about 50 dB, the image output was still decaying at 200 ns, and the two extrapolated readings differed by 0.55 dB (run TR1-typ). The image now plays for 250 ns before the wanted tone. At 250 ns three of five seeds still failed, with readings of 53.8 and 55.2 dB, 49.9 and 50.4 dB, and 56.0 and 54.6 dB (run TR2-typ): at -55 dB the image had moved by 4 uV of a 22 mV output, below the residues of the record. Two readings now also agree when the image, taken against the wanted output, moves by less than 0.5 dB would move an image at the 35 dB limit. Near the limit that is the plain 0.5 dB rule, so a true 33 dB image still decaying from 41 dB fails as before (tests in tests/test_measure.py). The same records then give 55.1, 42.5, 50.4, 48.7 and 54.6 dB.
 
 ## Model
 
