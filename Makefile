@@ -82,8 +82,8 @@ sim: netlists
 # SETTLING RECORD
 # Not part of check: four 600 ns runs, for doc/settling.md
 settling: netlists
-	signoff sim signoff/quadmix.toml settling --corner typ --samples 0
-	signoff sim signoff/quadmix.toml settling --corner slow --samples 0
+	signoff sim signoff/quadmix.toml settling --corner typ --samples 0 --out build/signoff/settling_typ
+	signoff sim signoff/quadmix.toml settling --corner slow --samples 0 --out build/signoff/settling_slow
 	$(PYTHON) tools/settling_plot.py doc/settling.png
 
 check: netlists model devices test logic

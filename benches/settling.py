@@ -42,3 +42,5 @@ for index, end in enumerate(ends):
     lines.append(f"{1e9 * end:.2f} {plain:.3f} {extra}")
 (folder / "settling.txt").write_text("\n".join(lines) + "\n")
 print("\n".join(lines))
+print(f"plain_irr_db = {plain:.6g}")
+print(f"extrapolated_irr_db = {extra}")

@@ -7,11 +7,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-RUNS = Path("build/signoff/quadmix.sim.settling")
+RUNS = Path("build/signoff")
 
 
 def table(corner):
-    found = sorted(RUNS.glob(f"**/{corner}/settling.txt"))
+    found = sorted((RUNS / f"settling_{corner}").glob(f"**/{corner}/settling.txt"))
     if not found:
         raise SystemExit(f"settling_plot: no settling.txt for {corner} under {RUNS}; run make settling first")
     rows = [line.split() for line in found[-1].read_text().splitlines()[1:]]

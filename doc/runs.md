@@ -13,7 +13,21 @@ Every figure in the documents names one of these runs. Each is a `signoff sim` o
 | W0-typ | `signoff sim signoff/quadmix.toml wake --corner typ --samples 0`, operating point found powered down | e7e0825 | wake-up 84.5 ns |
 | V0-typ | `signoff sim signoff/quadmix.toml vce --corner typ --samples 0`, operating point found powered down | e7e0825 | 1.28 V and 1.33 V at -40 C (2.375 and 2.625 V), smallest quad VCE 0.70 V; both 85 C runs failed their operating point (timestep too small, NaN in the PTAT core's self-heating) |
 | TS-typ | `signoff sim signoff/quadmix.toml trimstep --corner typ --samples 0` | 15516d6 | half-step IRR 47.3 dB, worst steps 1.21% (gain) and 0.53 degrees (phase), both monotonic; at mid-scale the gain trim gives +1.082% and -0.165 degrees a code and the phase trim -0.003% and +0.474 degrees; least LO output-follower current 0.350 mA at phase code 0 falling to 0.177 mA at code 15 |
-RUNS_NEW
+| P-first | plain ngspice, 150 ns of the first cut's whole circuit at typical with the decoder's RTL in d_cosim, 5 and 10 ps maximum steps, with and without KLU, in a development folder | 444e477 | 5 ps: 39,191 time points, 147 s; 10 ps: 48,045 time points, 178 s; KLU: stopped at the initial time point (timestep too small) at both steps |
+| W-typ | `signoff sim signoff/quadmix.toml wake --corner typ --samples 0`, operating point found powered up, pd asserted at 1 ns and released at 80 ns | 0720270 | wake-up 80.5 ns |
+| W-fast | the same, `--corner fast` | 0720270 | wake-up 72.5 ns |
+| V1-typ | `signoff sim signoff/quadmix.toml vce --corner typ --samples 0`, operating point found powered up | 0720270 | 1.32 V (2.375 V, -40 C), 1.55 V (2.625 V, -40 C, on the RF pair XQ2 at the pd entry), 1.36 V (2.375 V, 85 C), 1.51 V (2.625 V, 85 C, on XQ1) |
+| V2-typ | the same, `--at vdd=2.625 --at temp=-40` | ba64912 | 1.37 V, smallest quad VCE 0.70 V |
+| V-slow | `signoff sim signoff/quadmix.toml vce --corner slow --samples 0` | 48eb0d5 | 1.29, 1.37, 1.34 and 1.37 V at (2.375 V, -40 C), (2.625 V, -40 C), (2.375 V, 85 C), (2.625 V, 85 C); smallest quad VCE 0.49 V |
+| V-fast | the same, `--corner fast` | 48eb0d5 | 1.27 to 1.37 V over the four points; smallest quad VCE 0.56 V |
+| TR0-typ | `signoff sim signoff/quadmix.toml trim --corner typ`, seeds 1 to 5, code choice read before 135 ns | 0720270 | 4 of 5 code choices failed the 0.05 degree agreement; seed 1: codes 8 and 7, 54.3 dB |
+| TR1-typ | the same, code choice read before 169 ns | 51f72ad | seed 3 failed the IRR agreement (50.3 and 49.7 dB), seed 5 the phase agreement (0.056 degrees); seeds 1, 2 and 4: 54.3, 42.6 and 48.2 dB |
+| TR2-typ | the same, code choice read before 202 ns and the image read at 250 ns | ba64912 | every code choice agreed; 3 of 5 IRR readings failed the plain 0.5 dB rule near 50 to 55 dB; read again with the agreement referred to the 35 dB limit (f68a4bb): 55.1, 42.5, 50.4, 48.7 and 54.6 dB, codes (8, 7), (5, 7), (7, 7), (9, 8), (8, 8) |
+| TR-slow | `signoff sim signoff/quadmix.toml trim --corner slow`, seeds 1 to 5 | f68a4bb | 35.9, 35.8, 35.0, 33.7 and 36.1 dB with the codes of TR2-typ, against 50.9 to 65.1 dB predicted at typical; code margin 5 to 7 |
+| ST-typ | `signoff sim signoff/quadmix.toml stability --corner typ --samples 0` | 48eb0d5 | phase margin 150.6 degrees at 8.45 MHz, gain margin 22.7 dB |
+| MD-typ, MD-slow, MD-fast | `signoff sim signoff/quadmix.toml model --corner typ` (then slow, fast) `--samples 0`, on the model's development clone of e7e0825 | e7e0825 with the model of db55baf | model gain 3.590, 3.031 and 4.014 dB against 3.598, 3.049 and 4.022 dB of the transistors, differences 0.007, 0.018 and 0.008 dB; the model's IRR 49.2, 37.9 and 45.6 dB and P1dB -6.9, -11.4 and -2.7 dBm |
+| LG | `signoff sim signoff/quadmix.toml logic` | 7787cf3 | RTL and gates 513 passed, 0 failed each |
+| FL | `signoff sim signoff/quadmix.toml flow` | 7787cf3 | slack 4.88 ns at the slow corner and 5.56 ns at the fast one, 0 routing violations |
 
 ## Runs of the first cut
 
