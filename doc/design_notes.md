@@ -10,6 +10,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **Larger LO couplings broke the VCE limit on wake-up.** With 1 pF couplings behind the 20 k and 10 k bias resistors, the follower and quad bases lagged the vcc_sw ramp by time constants of 20 and 10 ns. The Q-side output followers reached 1.84 V of VCE and the I quads 1.66 V at tt, -40 C, 2.625 V in a development deck, although the same couplings gave 0.321 V of LO at fast. The RC-CR now returns to vlo instead of vss, so the Q-side couplings follow the ramp, and the couplings are 0.15 pF into the follower bases (3 ns) and 0.5 pF into the quad bases (5 ns). The largest VCE over that wake-up is now 1.40 V, in the I quads. vlo is a virtual ground for the differential LO, so the return does not move the 90 degrees.
 - **The LO followers still cut off at slow.** The PTAT currents at slow are 0.69 of typical, not the 0.78 of temperature alone, because the PTAT resistor is 10% high at the wcs corner. Each input follower has 1.03 mA there, and the RC-CR draws about 0.75 mA peak while the sink branch draws another 0.26 mA, since the sink's drain capacitance makes R19 an AC path to ground. Its least emitter current is 0.013 mA. The Q-side output followers have 0.48 mA and reach 0.012 mA at phase code 15, 0.059 mA at code 8 and 0.168 mA at code 0, all in a development deck. Larger sink isolation is limited by the sink VDS at fast, and more follower current does not fit the 12 mA supply limit, so both cases stay open in signoff/pending.
 - **The phase step came out smaller than the 3 fF unit promised.** Each LO output follower has about 75 ohm of output impedance, so the bank turns the Q drive by about 0.14 degree per fF, and 3 fF units would give about 0.42 degree a code. The units are 3.6 fF, which gives 0.48 to 0.57 degree a code at typical.
+- **The quads turn the LO amplitude ratio into phase at slow.** At slow the RC-CR gives the Q quads 1.44 times the I quads' LO, and the quads, at 0.24 to 0.38 V of drive, turn that into about -3.4 degrees of I/Q phase at their outputs (-0.8 at typical, -0.2 at fast, run LO-dev1), so the plan's assumption that hard drive makes the quads ignore the ratio does not hold here. This is the corner shift that the trim, which chooses its codes at typical, cannot see: seeds trimmed to 42 to 55 dB at typical read 33.7 to 36.1 dB at slow (runs TR2-typ, TR-slow), and irr_trimmed stands in signoff/pending. Development runs on a copy of the core (not in this design) located the error at the quads by reading the quad outputs beside the IF output, and showed two directions for the next pass: resistor sinks for the LO followers (1.1 k for the input followers, 1.79 k for the output followers), a 725 ohm and 51 fF RC-CR and the bank behind 50 ohm met the three review_lo rows at slow and fast (run LO-dev1); with the I-branch copy of the bank cut from 8 to 7 units the nominal rejection read 37.8, 42.9 and 38.4 dB at slow, typical and fast (run LO-dev2). That pass also raised the LO termination to 270 ohm to reach 0.32 V at the quad bases at fast, which departs from the reviewed 200 ohm and needs the plan's review before it is taken, and it was not run through the trim. The corner shift itself calls for less I/Q amplitude ratio across the RC corners at the quads, which none of these changes gives.
 - **Trimmed image rejection missed at slow.** With seed 3 the trim chose codes 8 and 12 and the confirming run at slow read 34.6 dB, while the same codes gave 41.3 dB at typical (run CI-7bd4f97). The trim predicted 55.9 dB for that seed. The code choice stepped both trims together from code 8 to 12 and read the whole change of phase as the phase trim's. The gain tap also moves the load pole, so each gain code turns Q by -0.17 degrees, while the phase trim alone gives 0.63 degrees a code, not the 0.45 degrees that the joint step showed (runs TX-typ). The code choice now steps each trim alone in its own run and predicts every pair of codes from both steps, and the trim-step bench sweeps each trim over its 16 codes with the other at mid-scale.
 - **The trim still leaves about 10 dB that it does not see.** With each trim stepped alone, the confirming runs read 42.7 to 49.0 dB at typical and 38.2 to 42.0 dB at slow, against 51.5 to 59.3 dB predicted from the quad outputs (runs CI-11d3a6e, TR2-slow). A seed whose codes stay at 8 and 8 shows it plainly, with 59.3 dB predicted and 47.6 dB read at typical. The error lies after the quad collectors, where the trim does not measure, and the polyphase filter's own mismatch is the first suspect, which larger filter resistors would cut. That is not run yet. At slow the corner adds its own I/Q error, since the nominal devices read 44.4 dB there with codes 8 and 8. The row is met with 3.2 dB to spare at slow.
 - **The operating point failed at random.** Some runs stopped before their first time point with the timestep too small at the PTAT core's Q2[7]: the confirming trim runs at slow with seeds 1, 2 and 5, and the VCE run at slow, -40 C, 2.375 V (run CI-7bd4f97). Adding one small device in qm_bias moved the failure to the code-choice runs at typical of all five seeds. After the failed Newton start the node list held NaN across the circuit, the core HBTs' thermal nodes included. ngspice's transient operating point, its last fallback, failed from that state, but the same decks converged when it ran alone from zero with the sources on (runs OP-dev). Every simulation now finds its operating point that way, with a 1 us transient at up to 1 ns steps, which costs 12 to 26 CPU seconds a run and gave the same powered-up operating point as a 3 us one to ten digits. pass_source also floated on leakage in power-down, held only by the off M40 and M41, and M50 now holds it at vss there.

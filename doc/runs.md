@@ -24,6 +24,10 @@ Every figure in the documents names one of these runs. Each is a `signoff sim` o
 | TR1-typ | the same, code choice read before 169 ns | 51f72ad | seed 3 failed the IRR agreement (50.3 and 49.7 dB), seed 5 the phase agreement (0.056 degrees); seeds 1, 2 and 4: 54.3, 42.6 and 48.2 dB |
 | TR2-typ | the same, code choice read before 202 ns and the image read at 250 ns | ba64912 | every code choice agreed; 3 of 5 IRR readings failed the plain 0.5 dB rule near 50 to 55 dB; read again with the agreement referred to the 35 dB limit (f68a4bb): 55.1, 42.5, 50.4, 48.7 and 54.6 dB, codes (8, 7), (5, 7), (7, 7), (9, 8), (8, 8) |
 | TR-slow | `signoff sim signoff/quadmix.toml trim --corner slow`, seeds 1 to 5 | f68a4bb | 35.9, 35.8, 35.0, 33.7 and 36.1 dB with the codes of TR2-typ, against 50.9 to 65.1 dB predicted at typical; code margin 5 to 7 |
+| M-slow | `signoff sim signoff/quadmix.toml mix --corner slow --samples 0` | ba64912 | gain 3.05 dB, IRR 39.2 dB, supply 7.71 mA, quad-base LO 0.238 V, least input-follower share 0.015 (0.015 mA), least output-follower share 0.120 (Q branch 0.058 mA), least LO sink VDS 0.62 V; with gain code 15: gain 3.35 dB, IRR 29.2 dB |
+| TR-fast | `signoff sim signoff/quadmix.toml trim --corner fast`, seeds 1 to 5 | f68a4bb | 41.0 to 50.6 dB, code margin 5 to 7 |
+| LO-dev1 | `signoff sim` of follower (slow) and mix (slow, typ, fast) `--samples 0` on a development copy of qm_core, not committed: LO followers on resistor sinks, a 725 ohm and 51 fF RC-CR, the phase bank behind 50 ohm with 2.6 fF units, a 270 ohm LO termination; with hand-run copies of the mix deck that also save the quad outputs | e7e0825 with that qm_core | follower shares at slow: input 0.276, output 0.485, 0.338 and 0.225 at phase codes 0, 8 and 15; quad-base LO 0.329 V at fast; IRR 34.1, 50.9 and 41.7 dB at slow, typ and fast, with the quad outputs at -2.44, -0.04 and +0.48 degrees and the Q/I LO ratio at the quad bases 1.44, 1.21 and 1.00 |
+| LO-dev2 | the same copy with the I-branch bank copy at 7 units | e7e0825 with that qm_core | IRR 37.8, 42.9 (hand-run deck) and 38.5 dB at slow, typ and fast; gain 3.06, 3.62 and 4.05 dB; supply 11.60 mA at typical |
 | ST-typ | `signoff sim signoff/quadmix.toml stability --corner typ --samples 0` | 48eb0d5 | phase margin 150.6 degrees at 8.45 MHz, gain margin 22.7 dB |
 | MD-typ, MD-slow, MD-fast | `signoff sim signoff/quadmix.toml model --corner typ` (then slow, fast) `--samples 0`, on the model's development clone of e7e0825 | e7e0825 with the model of db55baf | model gain 3.590, 3.031 and 4.014 dB against 3.598, 3.049 and 4.022 dB of the transistors, differences 0.007, 0.018 and 0.008 dB; the model's IRR 49.2, 37.9 and 45.6 dB and P1dB -6.9, -11.4 and -2.7 dBm |
 | LG | `signoff sim signoff/quadmix.toml logic` | 7787cf3 | RTL and gates 513 passed, 0 failed each |
