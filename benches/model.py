@@ -32,7 +32,7 @@ FILTER_STAGES = 3
 FILTER_DRIVE = 1e-3  # V peak at each quad load
 FILTER_END = 300e-9
 FILTER_STEP = "0.1n"
-LEVELS = ".param loamp=0.8944 gcode=8 pcode=8 pdhigh=0 release=1 reassert=2"
+LEVELS = ".param loamp=0.8944 gcode=8 pcode=8 pdhigh=0 assert=0.5 release=1 reassert=2"
 
 if not MODEL.is_file():
     raise SystemExit(f"{MODEL} is not built: run make model")

@@ -25,68 +25,68 @@ figure still misses stands in signoff/pending with the figure.
      - high
      - A PTAT bleed of 40% of each RF device's current into its quad emitter leaves 0.45 mA
        in each quad, with 750 ohm loads. vqb follows a replica of the load drop.
-     - Row review_quad_vce (vce bench, smallest quad VCE at least 0.4 V): VCE_QUAD.
-       Rows review_gain_code15_fast and review_p1db_code15_fast: GAIN15, P1DB15.
+     - Row review_quad_vce (vce bench, smallest quad VCE at least 0.4 V): 0.49 V at slow, 85 C (CI-6876c51).
+       Rows review_gain_code15_fast and review_p1db_code15_fast: gain 4.35 dB, input P1dB -4.9 dBm at fast (CI-6876c51).
    * - 2
      - DC-coupled LO output followers stacked two VBE, 1.8 to 2.0 V of VCE before swing.
      - high
      - Every LO follower stage is AC-coupled into the next and biased from its own line.
      - Row vce, every HBT of every leaf cell probed through a release, full signals and a
-       power-down, at both supplies and temperatures: VCE_MAX.
+       power-down, at both supplies and temperatures: 1.27 to 1.37 V in all twelve runs (CI-6876c51).
    * - 3
      - A delta-VBE core with a PMOS mirror put up to 1.86 V across a core HBT.
      - high
      - The core collectors are cascoded; in power-down the mirror gate goes to vcc and no
        collector is clamped.
-     - Row vce (qm_bias HBTs included): as for case 2. Row startup: STARTUP.
+     - Row vce (qm_bias HBTs included): as for case 2. Row startup: 14.1, 22.2 and 7.9 ns at typical, slow and fast (CI-6876c51).
    * - 4
      - LO input followers with 0.78 mA at -40 C against 1.0 to 1.2 mA of RC-CR peak current
        cut off in part of each cycle.
      - high
      - 200 ohm LO termination, 500 ohm RC-CR, 1.5 mA per input follower.
      - Row review_lo_input_slow (least emitter current over its mean, at least 0.2, at slow):
-       INPUT_SLOW.
+       1.5%, missed, listed in signoff/pending (CI-6876c51).
    * - 5
      - With 0.18 to 0.24 V of LO at the quad bases the quads do not limit, so the RC-CR
        amplitude ratio over corners moves I/Q gain by 2%.
      - medium
      - AC-coupled 0.7 mA output followers and the 200 ohm termination.
-     - Row review_lo_amplitude_fast (quad-base LO at least 0.32 V at fast): AMP_FAST.
-       Row function at fast with typical codes: FUNCTION_FAST.
+     - Row review_lo_amplitude_fast (quad-base LO at least 0.32 V at fast): 0.308 V, missed, listed in signoff/pending (CI-6876c51).
+       Row function at fast with typical codes: 43.4 dB (CI-6876c51).
    * - 6
      - Half a trim step failed 45 dB (1.67% and 0.93 degrees), and mid-scale 8 of 16 gives
        -8/+7 steps.
      - high
      - 10 ohm taps on 750 ohm and a binary bank of 3.6 fF units, judged on the worst
        adjacent pair.
-     - Row trim_half_step: 47.3 dB, worst steps 1.21% and 0.53 degrees, both trims monotonic
-       (TS-typ). Row trim_range over 5 seeds: TRIM_RANGE.
+     - Row trim_half_step: 47.2 dB, worst steps 1.18% and 0.55 degrees, both trims monotonic
+       (CI-6876c51). Row trim_range over 5 seeds: at least 5 codes (CI-6876c51).
    * - 7
      - The runs that the rows imply did not fit the CPU budget.
      - high
      - One IRR run holds the image and the wanted tone, P1dB steps its amplitude in one run,
        and the decoder runs as gate-level Verilog in d_cosim.
-     - doc/cpu_time.md: CPU_CI.
+     - doc/cpu_time.md: 406 CPU-minutes for the whole sign-off (CI-6876c51), over the 180 that a 2-core machine needs.
    * - 8
      - The gain budget used the wrong factor and left out the internal emitter resistance.
      - medium
      - 750 ohm loads with the bleed, Nx = 2 RF devices and IF followers.
-     - Row gain at every corner: GAIN_ALL. The extracted core is not drawn yet.
+     - Row gain at every corner: 3.60, 3.05 and 4.02 dB at typical, slow and fast (CI-6876c51). The extracted core is not drawn yet.
    * - 9
      - LO output-follower sinks had 0.18 to 0.32 V at slow while the offset bought no VCE.
      - medium
      - vlo = vcc_sw; the output followers are biased through their couplings.
-     - Row review_lo_sink_slow (least sink VDS at least 0.3 V at slow): SINK_SLOW.
+     - Row review_lo_sink_slow (least sink VDS at least 0.3 V at slow): 0.62 V at slow (CI-6876c51).
    * - 10
      - Thin-oxide IF follower sinks sat at 1.29 V at fast.
      - medium
      - Every sink that can see more than 1.2 V is sg13_hv_nmos.
-     - The mix bench prints the largest IF sink VDS: IF_SINK.
+     - The mix bench prints the largest IF sink VDS: 1.44 V at fast, on sg13_hv_nmos (CI-6876c51).
    * - 11
      - npn13G2 mismatch is 10% sigma in area, larger than the plan assumed.
      - medium
      - The image budget takes a 1% I/Q split sigma; the trim range is -8/+7 codes.
-     - Row irr_untrimmed over 5 seeds: UNTRIMMED. Row trim_range: TRIM_RANGE.
+     - Row irr_untrimmed over 5 seeds: 37.5 dB (CI-6876c51). Row trim_range: at least 5 codes (CI-6876c51).
    * - 12
      - An IRR run read after about one time constant of the polyphase filter lets the slow
        mode move the image reading by several dB either way.
@@ -102,7 +102,7 @@ figure still misses stands in signoff/pending with the figure.
      - high
      - The final amplitude comes from a separate, settled always-on run at the same corner,
        codes and input level.
-     - Row wake: WAKE. test_wake_time_failures holds a 200 ns tail that must fail.
+     - Row wake: 81.5, 97.5 and 73.5 ns at typical, slow and fast (CI-6876c51). test_wake_time_failures holds a 200 ns tail that must fail.
    * - 14
      - A trim-step bench of 12 codes misses a slip between two untested codes.
      - high
@@ -110,7 +110,7 @@ figure still misses stands in signoff/pending with the figure.
        mid-scale. Each joint step is split into the two trims' shares, all 15 pairs count,
        the longer diagonal of each step cell sets the figure, and both trims must be
        monotonic.
-     - Row trim_half_step (TS-typ); test_joint_half_step_swapped_gain_taps holds taps 10 and
+     - Row trim_half_step (CI-6876c51); test_joint_half_step_swapped_gain_taps holds taps 10 and
        11 exchanged, which must double the step and break monotonicity.
    * - 15
      - The phase bank on the LO output-follower emitters draws more on the falling edge at
@@ -119,7 +119,7 @@ figure still misses stands in signoff/pending with the figure.
      - high
      - A binary bank of 3.6 fF units and 0.7 mA output followers.
      - Row review_lo_output_slow (least output-follower current over its mean at phase codes
-       0, 8 and 15, at least 0.2, at slow): OUTPUT_SLOW. The trim-step bench prints the least
+       0, 8 and 15, at least 0.2, at slow): 34%, 12% and 2.6%, missed at codes 8 and 15, listed in signoff/pending (CI-6876c51). The trim-step bench prints the least
        current at every phase code at typical: 0.35 mA at code 0 to 0.18 mA at code 15
        (TS-typ).
    * - 16
@@ -137,9 +137,9 @@ figure still misses stands in signoff/pending with the figure.
      - medium
      - iip3 reads 200 ns windows from 400 ns in an 800 ns run, two successive windows
        agreeing within 0.5 dB.
-     - Row iip3: IIP3. test_iip3_windows_known_products and the decaying-term test.
+     - Row iip3: +3.1 dBm (CI-6876c51). test_iip3_windows_known_products and the decaying-term test.
    * - 18
      - The CPU table under-counted the MOS cost and left out the coverage runs.
      - medium
      - One 150 ns equivalent was timed on the real netlist first, then every bench.
-     - doc/cpu_time.md: 139.6 CPU s for one equivalent (T150); CPU_CI.
+     - doc/cpu_time.md: 139.6 CPU s for one equivalent (T150); 406 CPU-minutes for the whole sign-off (CI-6876c51), over the 180 that a 2-core machine needs.

@@ -19,19 +19,25 @@ So every bench runs at a 5 ps maximum step with reltol 1e-4 and the default solv
 
 ## Benches
 
-| Bench | Runs in a full sign-off | Simulated time each | Equivalents |
-|---|---|---|---|
-| mix | typ, slow, fast, 5 seeds at typ, gain code 15 at fast | 450 ns | 27 |
-| trim | 3 corners x 5 seeds | 202 ns at typical and 450 ns at the corner | 65 |
-| trimstep | typ, 18 runs, three at a time | 169 ns | 20 |
-| p1db | typ, slow, fast, gain code 15 at fast | 660 ns | 18 |
-| iip3 | typ | 800 ns | 5 |
-| wake | 3 corners | 200 ns always on and 400 ns from power-down | 12 |
-| vce | 3 corners x 2 supplies x 2 temperatures | 180 ns | 14 |
-| model | 3 corners | 334 ns of the whole circuit and block runs | 7 |
-| follower | slow, phase codes 0, 8 and 15 | 30 ns | 1 |
-| pd, startup, stability | fast; 3 corners; 3 corners | static or block decks | under 1 |
-| planted faults | function_typ again (mix at typ), startup, logic | | 3 |
-| total | | | about 173 |
+The sign-off run CI-6876c51 took 64 minutes of wall time on the 8-core machine and 406 CPU-minutes (user and system time of `.ci/run` and all that it started). Its model bench stopped at once on a missing deck parameter, so the model's three whole-circuit runs, about 17 CPU-minutes in runs MD-typ, MD-slow and MD-fast, come on top: about 423 CPU-minutes for a whole sign-off. The table gives each bench's runs in CI-6876c51, from the start to the end of each simulation, summed over its runs.
 
-At 140 CPU s an equivalent that is about 400 CPU-minutes, against the 180 CPU-minutes that would let a 2-core machine finish within CI's 120 minutes. On this 8-core machine the whole CI took CI_WALL minutes of wall time and CI_CPU CPU-minutes (run CI_RUN). The largest costs are the 15 trim runs (two fifths), the mix runs and the trim-step sweep. The longer records that the measurement needs cost 20% more than the plan's table: the gain-tap lines settle for 35 ns from every operating point, and the image needs 250 ns to hold still near 55 dB (doc/design_notes.md, Benches).
+| Bench | Runs | Simulated time each | CPU-minutes |
+|---|---|---|---|
+| trim | 3 corners x 5 seeds | 202 ns at typical and 450 ns at the corner | 166 |
+| mix | typ, slow, fast, 5 seeds at typ, gain code 15 at fast | 450 ns | 68 |
+| trimstep | 18 runs at typ, three at a time | 169 ns | about 50 (16.5 minutes of wall time) |
+| p1db | typ, slow, fast, gain code 15 at fast | 660 ns | 46 |
+| vce | 3 corners x 2 supplies x 2 temperatures | 180 ns | 36 |
+| wake | 3 corners | 200 ns always on and 400 ns from power-down | 30 |
+| model | 3 corners | 334 ns of the whole circuit and block runs | about 17 (MD-typ, MD-slow, MD-fast) |
+| iip3 | typ | 800 ns | 12.5 |
+| planted faults | mix at typ again, startup at 3 corners, logic | | 7 |
+| follower, flow, stability, startup, pd, logic | | | 6 |
+
+That is more than twice the 180 CPU-minutes that would let a 2-core machine finish within CI's 120 minutes: on 2 cores this sign-off would take about 3.5 hours. The trim alone takes two fifths. The longer records that the measurement needs cost about 20% more than the plan's table: the gain-tap lines settle for 35 ns from every operating point, and the image needs 250 ns to hold still near 55 dB (doc/design_notes.md, Benches). No row is dropped and no seed count is cut; the levers that are left are in the closing section.
+
+## Levers left
+
+- The code choice at typical is the same simulation for a given seed at all three corners, and sign-off runs it three times, because benches share no results: 15 choice runs where 5 would do, about 25 CPU-minutes.
+- A shorter operating point: each run spends 6 to 26 CPU s on its 1 us transient operating point.
+- Fewer static MOS: the 34 gain-tap switches and 16 tap drivers are half of the 107 MOS, and each costs as much as an HBT in every run.
