@@ -63,7 +63,7 @@ Figures from the schematic (transistors with estimated wire loads), nominal devi
 | LO-RF isolation, nominal devices (stretch) | at least 40 dB | 165 dB | | |
 | Largest HBT VCE, 2.375 and 2.625 V, -40 and 85 C | at most 1.5 V | 1.37 V | 1.37 V | 1.37 V |
 | PTAT start-up, within 5% | at most 300 ns | 14.1 ns | 22.2 ns | 7.9 ns |
-| Model conversion gain against the transistors | at most 1 dB | 0.007 dB | 0.018 dB | 0.008 dB (runs MD-typ, MD-slow, MD-fast) |
+| Model conversion gain against the transistors | at most 1 dB | 0.009 dB | 0.019 dB | 0.008 dB (runs MD2-typ, MD2-slow, MD2-fast) |
 | Decoder testbench, RTL and gates | no failure | 0 of 1026 | | |
 | Decoder flow: slack at its slow and fast corners, routing violations | at least 0 ns, none | 4.88 ns and 5.56 ns, 0 violations | | |
 | vrf loop phase margin (own row) | at least 45 degrees | 150.6 degrees | 117.9 degrees | 106.1 degrees |

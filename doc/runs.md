@@ -30,6 +30,7 @@ Every figure in the documents names one of these runs. Each is a `signoff sim` o
 | LO-dev2 | the same copy with the I-branch bank copy at 7 units | e7e0825 with that qm_core | IRR 37.8, 42.9 (hand-run deck) and 38.5 dB at slow, typ and fast; gain 3.06, 3.62 and 4.05 dB; supply 11.60 mA at typical |
 | SR-typ, SR-slow | `make settling`, which runs `signoff sim signoff/quadmix.toml settling --corner typ` and `--corner slow` `--samples 0` and draws doc/settling.png | 01d93e2 | settled image rejection 49.1 dB at typical and 39.0 dB at slow; doc/settling.md holds the readings of every IF period |
 | CI-6876c51 | `.ci/run` on a clean clone with shared/ beside it, empty HOME and CI=true: the build, the tests, the decoder testbench and `signoff run signoff/quadmix.toml` | 6876c51 | SIGNOFF FAIL, only because the model bench stopped on a deck parameter that the harness had renamed (fixed since); every other failing row on signoff/pending; 64 minutes of wall time, 406 CPU-minutes; the README's results and doc/design_review.rst give its figures; trimmed IRR at slow 35.9, 35.8, 35.0, 33.7 and 36.1 dB, at fast 41.0 to 50.6 dB, at typical 42.5 to 55.1 dB; the five typical seeds with codes 8 and 8 read 37.5 to 55.0 dB, 3.22 to 3.67 dB of gain and 10.3 to 11.5 mA; trim step: gain +1.070% and -0.162 degrees, phase -0.003% and +0.475 degrees a code at mid-scale, worst pair 3 and 4; 3 of 3 planted faults caught |
+| MD2-typ, MD2-slow, MD2-fast | `signoff sim signoff/quadmix.toml model --corner typ` (then slow, fast) `--samples 0` | 476aaf7 | model gain 3.590, 3.031 and 4.014 dB against 3.599, 3.049 and 4.022 dB of the transistors, differences 0.009, 0.019 and 0.008 dB; the model's IRR 49.2, 37.9 and 45.6 dB and P1dB -7.0, -11.4 and -2.7 dBm; at the quad outputs g 1.0087, 1.0053 and 1.0062 and phi -0.06, -1.46 and +0.25 degrees |
 | ST-typ | `signoff sim signoff/quadmix.toml stability --corner typ --samples 0` | 48eb0d5 | phase margin 150.6 degrees at 8.45 MHz, gain margin 22.7 dB |
 | MD-typ, MD-slow, MD-fast | `signoff sim signoff/quadmix.toml model --corner typ` (then slow, fast) `--samples 0`, on the model's development clone of e7e0825 | e7e0825 with the model of db55baf | model gain 3.590, 3.031 and 4.014 dB against 3.598, 3.049 and 4.022 dB of the transistors, differences 0.007, 0.018 and 0.008 dB; the model's IRR 49.2, 37.9 and 45.6 dB and P1dB -6.9, -11.4 and -2.7 dBm |
 | LG | `signoff sim signoff/quadmix.toml logic` | 7787cf3 | RTL and gates 513 passed, 0 failed each |
