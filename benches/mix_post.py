@@ -3,9 +3,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from quadmix.bench import (IF_FREQUENCY, LO_FREQUENCY, differential, if_readings_at, report, report_followers,
-                           signal, waves)
-from quadmix.measure import MeasurementError, agreed, average, gain_db, irr_agreed, lowest, tone
+from quadmix.bench import (IF_FREQUENCY, LO_FREQUENCY, differential, if_readings_at, quad_errors_agreed, quad_phasors,
+                           report, report_followers, signal, waves)
+from quadmix.measure import MeasurementError, agreed, average, gain_db, irr_agreed, tone
 
 IMAGE_END = 250e-9  # the deck's tone switch
 WANTED_END = 450e-9
@@ -51,8 +51,10 @@ quad_i = pin_tone(record, f"{core}.lo_ip", f"{core}.lo_in", LO_FREQUENCY)
 quad_q = pin_tone(record, f"{core}.lo_qp", f"{core}.lo_qn", LO_FREQUENCY)
 report("lo_quad_amp_v", min(abs(quad_i), abs(quad_q)))
 report_followers(record, start, WANTED_END)
-sinks = [signal(record, f"v({core}.ofol_sink_{branch})") for branch in ("ip", "in", "qp", "qn")]
-report("lo_sink_min_vds_v", min(lowest(time, sink, start, WANTED_END) for sink in sinks))
+report("lo_quad_ratio", abs(quad_q) / abs(quad_i))
+g, phi = quad_errors_agreed(quad_phasors(record, WANTED_END))
+report("quad_gain_ratio", g)
+report("quad_phase_deg", phi)
 outputs = [signal(record, "v(if_p)"), signal(record, "v(if_n)")]
 report("if_sink_max_vds_v", max(float(value[(time >= start) & (time <= WANTED_END)].max()) for value in outputs))
 

@@ -295,7 +295,7 @@ T {5.4 pF, vqb follows vcc_sw against the quad-base couplings} 5990 165 0 0 0.20
 C {sg13g2_pr/rppd.sym} 5300 560 0 0 {name=R9 w=4u l=1.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5300 530 0 1 {name=l169 lab=vcc_sw}
 C {lab_pin.sym} 5300 590 0 1 {name=l170 lab=vlo}
-T {100 ohm, vlo keeps up with the 4 pF of LO coupling on the ramp} 5430 545 0 0 0.20 0.20 {}
+T {100 ohm, vlo keeps up with the 6 pF of LO coupling on the ramp} 5430 545 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cmim.sym} 5860 560 0 0 {name=C3 w=25.82u l=25.82u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 5860 530 0 1 {name=l171 lab=vcc_sw}
 C {lab_pin.sym} 5860 590 0 1 {name=l172 lab=vlo}

@@ -37,7 +37,7 @@ C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R1 w=4e-6 l=1.28e-6 model=rppd body=vs
 C {lab_pin.sym} 200 -330 0 0 {name=l5 lab=base_p}
 C {lab_pin.sym} 200 -270 0 0 {name=l6 lab=base_n}
 T {100 ohm differential termination} 220 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -400 0 0 {name=R2 w=1e-6 l=7.47e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -400 0 0 {name=1000 w=1e-6 l=7.47e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -430 0 0 {name=l7 lab=vrf}
 C {lab_pin.sym} 400 -370 0 0 {name=l8 lab=base_p}
 C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=R3 w=1e-6 l=7.47e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -249,115 +249,92 @@ C {lab_pin.sym} 420 1570 0 0 {name=l135 lab=vcc_sw}
 C {lab_pin.sym} 380 1600 0 0 {name=l136 lab=lo_term_n}
 C {lab_pin.sym} 420 1630 0 0 {name=l137 lab=lo_fol_n}
 C {lab_pin.sym} 420 1600 0 0 {name=l138 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 1400 0 0 {name=R19 w=2e-6 l=4.74e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 1400 0 0 {name=R19 w=2e-6 l=7.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1370 0 0 {name=l139 lab=lo_fol_p}
-C {lab_pin.sym} 600 1430 0 0 {name=l140 lab=lo_sink_p}
-T {650 ohm: larger cuts the follower's AC load, and 0.5 V of sink VDS is left at fast} 620 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 1600 0 0 {name=R20 w=2e-6 l=4.74e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1430 0 0 {name=l140 lab=vss}
+T {1.0 k sink, 1.6 mA at typical: the follower's own swing over it adds to the RC-CR's peak current, so it keeps a third of its bias at slow} 620 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 1600 0 0 {name=10000 w=2e-6 l=7.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1570 0 0 {name=l141 lab=lo_fol_n}
-C {lab_pin.sym} 600 1630 0 0 {name=l142 lab=lo_sink_n}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1400 0 0 {name=M9 l=1u w=120u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=21.8p ad=20.4p ps=139u pd=130u}
-C {lab_pin.sym} 820 1370 0 0 {name=l143 lab=lo_sink_p}
-C {lab_pin.sym} 780 1400 0 0 {name=l144 lab=nbias}
-C {lab_pin.sym} 820 1430 0 0 {name=l145 lab=vss}
-C {lab_pin.sym} 820 1400 0 0 {name=l146 lab=vss}
-T {30 nbias units = 1.5 mA, 1.03 mA at slow} 840 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1600 0 0 {name=M10 l=1u w=120u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=21.8p ad=20.4p ps=139u pd=130u}
-C {lab_pin.sym} 820 1570 0 0 {name=l147 lab=lo_sink_n}
-C {lab_pin.sym} 780 1600 0 0 {name=l148 lab=nbias}
-C {lab_pin.sym} 820 1630 0 0 {name=l149 lab=vss}
-C {lab_pin.sym} 820 1600 0 0 {name=l150 lab=vss}
-C {sg13g2_pr/rppd.sym} 1000 1400 0 0 {name=R21 w=2e-6 l=3.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1630 0 0 {name=l142 lab=vss}
+C {sg13g2_pr/rppd.sym} 1000 1400 0 0 {name=10001 w=2e-6 l=3.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1370 0 0 {name=l151 lab=lo_fol_p}
 C {lab_pin.sym} 1000 1430 0 0 {name=l152 lab=rccr_ip}
-T {RC-CR 500 ohm, 74 fF: with the follower bases as load, I and Q are equal at fast, where the quads have the least drive} 1020 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1400 0 0 {name=C8 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
+T {RC-CR 500 ohm, 69 fF, a time constant 1.13/wLO at typical against the second stage's 0.89, so the stagger holds Q/I near 1 from slow to fast} 1020 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1400 0 0 {name=C8 model=cap_cmim w=6.73e-6 l=6.73e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1370 0 0 {name=l153 lab=rccr_ip}
 C {lab_pin.sym} 1200 1430 0 0 {name=l154 lab=vlo}
-C {sg13g2_pr/rppd.sym} 1000 1600 0 0 {name=R22 w=2e-6 l=3.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 1600 0 0 {name=10002 w=2e-6 l=3.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1570 0 0 {name=l155 lab=lo_fol_n}
 C {lab_pin.sym} 1000 1630 0 0 {name=l156 lab=rccr_in}
-C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 {name=C9 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 {name=C9 model=cap_cmim w=6.73e-6 l=6.73e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1570 0 0 {name=l157 lab=rccr_in}
 C {lab_pin.sym} 1200 1630 0 0 {name=l158 lab=vlo}
-C {sg13g2_pr/cap_cmim.sym} 1000 1800 0 0 {name=C10 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 1800 0 0 {name=C10 model=cap_cmim w=6.73e-6 l=6.73e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1770 0 0 {name=l159 lab=lo_fol_p}
 C {lab_pin.sym} 1000 1830 0 0 {name=l160 lab=rccr_qp}
 T {both halves return to vlo, a virtual ground for the differential LO, so the Q-side couplings follow vcc_sw on wake-up} 1020 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=R23 w=2e-6 l=3.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=10003 w=2e-6 l=3.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1770 0 0 {name=l161 lab=rccr_qp}
 C {lab_pin.sym} 1200 1830 0 0 {name=l162 lab=vlo}
-C {sg13g2_pr/cap_cmim.sym} 1000 2000 0 0 {name=C11 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 2000 0 0 {name=C11 model=cap_cmim w=6.73e-6 l=6.73e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1970 0 0 {name=l163 lab=lo_fol_n}
 C {lab_pin.sym} 1000 2030 0 0 {name=l164 lab=rccr_qn}
-C {sg13g2_pr/rppd.sym} 1200 2000 0 0 {name=R24 w=2e-6 l=3.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 2000 0 0 {name=10004 w=2e-6 l=3.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1970 0 0 {name=l165 lab=rccr_qn}
 C {lab_pin.sym} 1200 2030 0 0 {name=l166 lab=vlo}
-C {sg13g2_pr/cap_cpara.sym} 1400 1400 0 0 {name=C12[5:0] model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 1370 0 0 {name=l167 lab=lo_fol_p,lo_fol_n,rccr_ip,rccr_in,rccr_qp,rccr_qn}
+C {sg13g2_pr/cap_cpara.sym} 1400 1400 0 0 {name=C12[9:0] model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1400 1370 0 0 {name=l167 lab=lo_fol_p,lo_fol_n,rccr_ip,rccr_in,rccr_qp,rccr_qn,lo2_ip,lo2_in,lo2_qp,lo2_qn}
 C {lab_pin.sym} 1400 1430 0 0 {name=l168 lab=vss}
-T {short RC-CR wiring} 1420 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1400 0 0 {name=C13[3:0] model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 1370 0 0 {name=l169 lab=rccr_ip,rccr_in,rccr_qp,rccr_qn}
+T {both stages one compact group, about 50 um a node} 1420 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1400 0 0 {name=C13[3:0] model=cap_cmim w=14.09e-6 l=14.09e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1370 0 0 {name=l169 lab=lo2_ip,lo2_in,lo2_qp,lo2_qn}
 C {lab_pin.sym} 1600 1430 0 0 {name=l170 lab=ofol_b_ip,ofol_b_in,ofol_b_qp,ofol_b_qn}
 T {0.15 pF couplings: with the 20 k bias a 3 ns time constant, so the follower bases keep up with vcc_sw on wake-up} 1620 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 1400 0 0 {name=R25[3:0] w=0.5e-6 l=38.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 1400 0 0 {name=10005[3:0] w=0.5e-6 l=38.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1370 0 0 {name=l171 lab=vlo2}
 C {lab_pin.sym} 1800 1430 0 0 {name=l172 lab=ofol_b_ip,ofol_b_in,ofol_b_qp,ofol_b_qn}
 T {20 k bias from vlo2 = vcc_sw - 0.2 V, light on the RC-CR} 1820 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1700 1700 0 0 {name=Q15 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1720 1670 0 0 {name=lq0c lab=vcc_sw}
 C {lab_pin.sym} 1680 1700 0 0 {name=lq0b lab=ofol_b_ip}
-C {lab_pin.sym} 1720 1730 0 0 {name=lq0e lab=ofol_ip}
+C {lab_pin.sym} 1720 1730 0 0 {name=lq0e lab=lo_drv_ip}
 C {lab_pin.sym} 1720 1700 0 0 {name=lq0s lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1800 1700 0 0 {name=Q16 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1820 1670 0 0 {name=lq1c lab=vcc_sw}
 C {lab_pin.sym} 1780 1700 0 0 {name=lq1b lab=ofol_b_in}
-C {lab_pin.sym} 1820 1730 0 0 {name=lq1e lab=ofol_in}
+C {lab_pin.sym} 1820 1730 0 0 {name=lq1e lab=lo_drv_in}
 C {lab_pin.sym} 1820 1700 0 0 {name=lq1s lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1900 1700 0 0 {name=Q17 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1920 1670 0 0 {name=lq2c lab=vcc_sw}
 C {lab_pin.sym} 1880 1700 0 0 {name=lq2b lab=ofol_b_qp}
-C {lab_pin.sym} 1920 1730 0 0 {name=lq2e lab=ofol_qp}
+C {lab_pin.sym} 1920 1730 0 0 {name=lq2e lab=lo_drv_qp}
 C {lab_pin.sym} 1920 1700 0 0 {name=lq2s lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2000 1700 0 0 {name=Q18 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2020 1670 0 0 {name=lq3c lab=vcc_sw}
 C {lab_pin.sym} 1980 1700 0 0 {name=lq3b lab=ofol_b_qn}
-C {lab_pin.sym} 2020 1730 0 0 {name=lq3e lab=ofol_qn}
+C {lab_pin.sym} 2020 1730 0 0 {name=lq3e lab=lo_drv_qn}
 C {lab_pin.sym} 2020 1700 0 0 {name=lq3s lab=vss}
 T {output followers Q15 to Q18 (ip, in, qp, qn), 0.7 mA} 2040 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2200 1400 0 0 {name=R26[3:0] w=2e-6 l=7.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 1400 0 0 {name=10006[3:0] w=2e-6 l=15.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 1370 0 0 {name=l177 lab=ofol_ip,ofol_in,ofol_qp,ofol_qn}
-C {lab_pin.sym} 2200 1430 0 0 {name=l178 lab=ofol_sink_ip,ofol_sink_in,ofol_sink_qp,ofol_sink_qn}
-T {1 k sink isolation, 0.6 V of VDS left at fast} 2220 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1400 0 0 {name=M11[3:0] l=1u w=56u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.9p ad=9.52p ps=69.4u pd=60.8u}
-C {lab_pin.sym} 2420 1370 0 0 {name=l179 lab=ofol_sink_ip,ofol_sink_in,ofol_sink_qp,ofol_sink_qn}
-C {lab_pin.sym} 2380 1400 0 0 {name=l180 lab=nbias}
-C {lab_pin.sym} 2420 1430 0 0 {name=l181 lab=vss}
-C {lab_pin.sym} 2420 1400 0 0 {name=l182 lab=vss}
-T {14 nbias units = 0.7 mA, drives the phase bank} 2440 1380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2200 1430 0 0 {name=l178 lab=vss}
+T {2.0 k sink, 0.7 mA at typical} 2220 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 1800 0 0 {name=C14[3:0] model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 1770 0 0 {name=l183 lab=ofol_ip,ofol_in,ofol_qp,ofol_qn}
+C {lab_pin.sym} 2000 1770 0 0 {name=l183 lab=lo_drv_ip,lo_drv_in,lo_drv_qp,lo_drv_qn}
 C {lab_pin.sym} 2000 1830 0 0 {name=l184 lab=lo_ip,lo_in,lo_qp,lo_qn}
 T {0.5 pF into the quad bases, 5 ns with the 10 k bias so the quad bases keep up on wake-up} 2020 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2200 1800 0 0 {name=R27[3:0] w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 1800 0 0 {name=10007[3:0] w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 1770 0 0 {name=l185 lab=vqb}
 C {lab_pin.sym} 2200 1830 0 0 {name=l186 lab=lo_ip,lo_in,lo_qp,lo_qn}
 T {10 k from vqb, light on the quad bases} 2220 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 1800 0 0 {name=C15[7:0] model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 2400 1770 0 0 {name=l187 lab=ofol_ip,ofol_in,ofol_qp,ofol_qn,lo_ip,lo_in,lo_qp,lo_qn}
+C {sg13g2_pr/cap_cpara.sym} 2400 1800 0 0 {name=C15[3:0] model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2400 1770 0 0 {name=l187 lab=lo_ip,lo_in,lo_qp,lo_qn}
 C {lab_pin.sym} 2400 1830 0 0 {name=l188 lab=vss}
-T {LO runs to both quads} 2420 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2600 2800 0 0 {name=C16 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 2770 0 0 {name=lb0 lab=ofol_qp}
+T {each LO phase runs about 200 um to its two bases in the common-centroid quads} 2420 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2600 2800 0 0 {name=C16 model=cap_cmim w=1.21e-6 l=1.21e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 2770 0 0 {name=lb0 lab=lo_drv_qp}
 C {lab_pin.sym} 2600 2830 0 0 {name=lb1 lab=bank_qp_0}
-T {3.6 fF units, one instance each, 0.5 degree a code at typical} 2620 2780 0 0 0.2 0.2 {}
+T {2.4 fF units behind the 50 ohm of R31, one instance each, 0.33 degree a code at typical} 2620 2780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2800 0 0 {name=M12 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.255p ad=0.255p ps=2.18u pd=2.18u}
@@ -366,8 +343,8 @@ C {lab_pin.sym} 2780 2800 0 0 {name=lb3 lab=pth[0]}
 C {lab_pin.sym} 2820 2830 0 0 {name=lb4 lab=vss}
 C {lab_pin.sym} 2820 2800 0 0 {name=lb5 lab=vss}
 T {thin oxide, 0.75 um per unit so every bit has the same RC} 2840 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3100 2800 0 0 {name=C17[1:0] model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3100 2770 0 0 {name=lb6 lab=ofol_qp}
+C {sg13g2_pr/cap_cmim.sym} 3100 2800 0 0 {name=C17[1:0] model=cap_cmim w=1.21e-6 l=1.21e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3100 2770 0 0 {name=lb6 lab=lo_drv_qp}
 C {lab_pin.sym} 3100 2830 0 0 {name=lb7 lab=bank_qp_1}
 T {bit 1, 2 units} 3120 2780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 2800 0 0 {name=M13 l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -378,8 +355,8 @@ C {lab_pin.sym} 3280 2800 0 0 {name=lb9 lab=pth[1]}
 C {lab_pin.sym} 3320 2830 0 0 {name=lb10 lab=vss}
 C {lab_pin.sym} 3320 2800 0 0 {name=lb11 lab=vss}
 T {2 x 0.75 um} 3340 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3600 2800 0 0 {name=C18[3:0] model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3600 2770 0 0 {name=lb12 lab=ofol_qp}
+C {sg13g2_pr/cap_cmim.sym} 3600 2800 0 0 {name=C18[3:0] model=cap_cmim w=1.21e-6 l=1.21e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 2770 0 0 {name=lb12 lab=lo_drv_qp}
 C {lab_pin.sym} 3600 2830 0 0 {name=lb13 lab=bank_qp_2}
 T {bit 2, 4 units} 3620 2780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3800 2800 0 0 {name=M14 l=0.13u w=3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -390,8 +367,8 @@ C {lab_pin.sym} 3780 2800 0 0 {name=lb15 lab=pth[2]}
 C {lab_pin.sym} 3820 2830 0 0 {name=lb16 lab=vss}
 C {lab_pin.sym} 3820 2800 0 0 {name=lb17 lab=vss}
 T {4 x 0.75 um} 3840 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4100 2800 0 0 {name=C19[7:0] model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4100 2770 0 0 {name=lb18 lab=ofol_qp}
+C {sg13g2_pr/cap_cmim.sym} 4100 2800 0 0 {name=C19[7:0] model=cap_cmim w=1.21e-6 l=1.21e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4100 2770 0 0 {name=lb18 lab=lo_drv_qp}
 C {lab_pin.sym} 4100 2830 0 0 {name=lb19 lab=bank_qp_3}
 T {bit 3, 8 units} 4120 2780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4300 2800 0 0 {name=M15 l=0.13u w=6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -402,8 +379,8 @@ C {lab_pin.sym} 4280 2800 0 0 {name=lb21 lab=pth[3]}
 C {lab_pin.sym} 4320 2830 0 0 {name=lb22 lab=vss}
 C {lab_pin.sym} 4320 2800 0 0 {name=lb23 lab=vss}
 T {8 x 0.75 um} 4340 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2600 3200 0 0 {name=C20 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 3170 0 0 {name=lb24 lab=ofol_qn}
+C {sg13g2_pr/cap_cmim.sym} 2600 3200 0 0 {name=C20 model=cap_cmim w=1.21e-6 l=1.21e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 3170 0 0 {name=lb24 lab=lo_drv_qn}
 C {lab_pin.sym} 2600 3230 0 0 {name=lb25 lab=bank_qn_0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 3200 0 0 {name=M16 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -412,8 +389,8 @@ C {lab_pin.sym} 2820 3170 0 0 {name=lb26 lab=bank_qn_0}
 C {lab_pin.sym} 2780 3200 0 0 {name=lb27 lab=pth[0]}
 C {lab_pin.sym} 2820 3230 0 0 {name=lb28 lab=vss}
 C {lab_pin.sym} 2820 3200 0 0 {name=lb29 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3100 3200 0 0 {name=C21[1:0] model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3100 3170 0 0 {name=lb30 lab=ofol_qn}
+C {sg13g2_pr/cap_cmim.sym} 3100 3200 0 0 {name=C21[1:0] model=cap_cmim w=1.21e-6 l=1.21e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3100 3170 0 0 {name=lb30 lab=lo_drv_qn}
 C {lab_pin.sym} 3100 3230 0 0 {name=lb31 lab=bank_qn_1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 3200 0 0 {name=M17 l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -422,8 +399,8 @@ C {lab_pin.sym} 3320 3170 0 0 {name=lb32 lab=bank_qn_1}
 C {lab_pin.sym} 3280 3200 0 0 {name=lb33 lab=pth[1]}
 C {lab_pin.sym} 3320 3230 0 0 {name=lb34 lab=vss}
 C {lab_pin.sym} 3320 3200 0 0 {name=lb35 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3600 3200 0 0 {name=C23[3:0] model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3600 3170 0 0 {name=lb36 lab=ofol_qn}
+C {sg13g2_pr/cap_cmim.sym} 3600 3200 0 0 {name=C23[3:0] model=cap_cmim w=1.21e-6 l=1.21e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 3170 0 0 {name=lb36 lab=lo_drv_qn}
 C {lab_pin.sym} 3600 3230 0 0 {name=lb37 lab=bank_qn_2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3800 3200 0 0 {name=M18 l=0.13u w=3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -432,8 +409,8 @@ C {lab_pin.sym} 3820 3170 0 0 {name=lb38 lab=bank_qn_2}
 C {lab_pin.sym} 3780 3200 0 0 {name=lb39 lab=pth[2]}
 C {lab_pin.sym} 3820 3230 0 0 {name=lb40 lab=vss}
 C {lab_pin.sym} 3820 3200 0 0 {name=lb41 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 4100 3200 0 0 {name=C24[7:0] model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4100 3170 0 0 {name=lb42 lab=ofol_qn}
+C {sg13g2_pr/cap_cmim.sym} 4100 3200 0 0 {name=C24[7:0] model=cap_cmim w=1.21e-6 l=1.21e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4100 3170 0 0 {name=lb42 lab=lo_drv_qn}
 C {lab_pin.sym} 4100 3230 0 0 {name=lb43 lab=bank_qn_3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4300 3200 0 0 {name=M19 l=0.13u w=6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -442,8 +419,8 @@ C {lab_pin.sym} 4320 3170 0 0 {name=lb44 lab=bank_qn_3}
 C {lab_pin.sym} 4280 3200 0 0 {name=lb45 lab=pth[3]}
 C {lab_pin.sym} 4320 3230 0 0 {name=lb46 lab=vss}
 C {lab_pin.sym} 4320 3200 0 0 {name=lb47 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2600 3600 0 0 {name=C25[7:0] model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 3570 0 0 {name=lb48 lab=ofol_ip}
+C {sg13g2_pr/cap_cmim.sym} 2600 3600 0 0 {name=C25[7:0] model=cap_cmim w=1.21e-6 l=1.21e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 3570 0 0 {name=lb48 lab=lo_drv_ip}
 C {lab_pin.sym} 2600 3630 0 0 {name=lb49 lab=bank_ip}
 T {mid-code copy on the I branch: 8 units} 2620 3580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 3600 0 0 {name=M20 l=0.13u w=6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -454,8 +431,8 @@ C {lab_pin.sym} 2780 3600 0 0 {name=lb51 lab=bank_on}
 C {lab_pin.sym} 2820 3630 0 0 {name=lb52 lab=vss}
 C {lab_pin.sym} 2820 3600 0 0 {name=lb53 lab=vss}
 T {always on, same device as the bit-3 switch} 2840 3580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2600 4000 0 0 {name=C26[7:0] model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 3970 0 0 {name=lb54 lab=ofol_in}
+C {sg13g2_pr/cap_cmim.sym} 2600 4000 0 0 {name=C26[7:0] model=cap_cmim w=1.21e-6 l=1.21e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 3970 0 0 {name=lb54 lab=lo_drv_in}
 C {lab_pin.sym} 2600 4030 0 0 {name=lb55 lab=bank_in}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 4000 0 0 {name=M21 l=0.13u w=6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -464,15 +441,48 @@ C {lab_pin.sym} 2820 3970 0 0 {name=lb56 lab=bank_in}
 C {lab_pin.sym} 2780 4000 0 0 {name=lb57 lab=bank_on}
 C {lab_pin.sym} 2820 4030 0 0 {name=lb58 lab=vss}
 C {lab_pin.sym} 2820 4000 0 0 {name=lb59 lab=vss}
-C {sg13g2_pr/rhigh.sym} 3300 3600 0 0 {name=R28 w=0.5e-6 l=30e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3300 3600 0 0 {name=10008 w=0.5e-6 l=30e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3300 3570 0 0 {name=lb60 lab=vcc_sw}
 C {lab_pin.sym} 3300 3630 0 0 {name=lb61 lab=bank_on}
-T {82 k each, 15 uA: vcc_sw/2 is 1.18 to 1.30 V, the range of pth, so M20 and M21 match the bit-3 switches and stay inside the thin-oxide rating} 3320 3580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 3300 3800 0 0 {name=R29 w=0.5e-6 l=30e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {89 k each, 14 uA: vcc_sw/2 is 1.18 to 1.30 V, the range of pth, so M20 and M21 match the bit-3 switches and stay inside the thin-oxide rating} 3320 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3300 3800 0 0 {name=10009 w=0.5e-6 l=30e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3300 3770 0 0 {name=lb62 lab=bank_on}
 C {lab_pin.sym} 3300 3830 0 0 {name=lb63 lab=vss}
-T {matches R28} 3320 3780 0 0 0.2 0.2 {}
+T {matches 10008} 3320 3780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4200 -400 0 0 {name=C22[3:0] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4200 -430 0 0 {name=l217 lab=iout_p,iout_n,qout_p,qout_n}
 C {lab_pin.sym} 4200 -370 0 0 {name=l218 lab=vss}
 T {1 pF per collector: GHz leakage through the filter capacitors would mix down in the IF followers and bypass the image null} 4220 -420 0 0 0.2 0.2 {}
+T {SECOND POLYPHASE STAGE} 0 2240 0 0 0.5 0.5 {}
+C {sg13g2_pr/rppd.sym} 1000 2400 0 0 {name=R30[3:0] w=2e-6 l=7.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 2370 0 0 {name=ls0 lab=rccr_ip,rccr_in,rccr_qp,rccr_qn}
+C {lab_pin.sym} 1000 2430 0 0 {name=ls1 lab=lo2_ip,lo2_in,lo2_qp,lo2_qn}
+T {1000 ohm, twice the first stage so that it loads it lightly} 1020 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 2400 0 0 {name=C27[3:0] model=cap_cmim w=4.22e-6 l=4.22e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2370 0 0 {name=ls2 lab=rccr_qn,rccr_qp,rccr_ip,rccr_in}
+C {lab_pin.sym} 1200 2430 0 0 {name=ls3 lab=lo2_ip,lo2_in,lo2_qp,lo2_qn}
+T {27 fF from the phase 90 degrees behind, so that each output sums its R and C inputs in phase} 1220 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 2000 0 0 {name=R31[3:0] w=8e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 1970 0 0 {name=ls4 lab=ofol_ip,ofol_in,ofol_qp,ofol_qn}
+C {lab_pin.sym} 2200 2030 0 0 {name=ls5 lab=lo_drv_ip,lo_drv_in,lo_drv_qp,lo_drv_qn}
+T {50 ohm ahead of the bank and its I copy: it sets the phase step, where the follower's own emitter resistance moves with its bias} 2220 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3800 3600 0 0 {name=R32[9:0] w=0.5e-6 l=33.7e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3800 3570 0 0 {name=ls6 lab=bank_qp_0,bank_qp_1,bank_qp_2,bank_qp_3,bank_qn_0,bank_qn_1,bank_qn_2,bank_qn_3,bank_ip,bank_in}
+C {lab_pin.sym} 3800 3630 0 0 {name=ls7 lab=vss}
+T {100 k leaks hold an off switch's drain at ground, so the bank never charges to a floating level} 3820 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 2000 0 0 {name=C28[7:0] model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2400 1970 0 0 {name=ls8 lab=ofol_b_ip,ofol_b_in,ofol_b_qp,ofol_b_qn,lo_drv_ip,lo_drv_in,lo_drv_qp,lo_drv_qn}
+C {lab_pin.sym} 2400 2030 0 0 {name=ls9 lab=vss}
+T {follower bases and the bank's common node} 2420 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 1800 0 0 {name=C29[1:0] model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 400 1770 0 0 {name=ls10 lab=lo_term_p,lo_term_n}
+C {lab_pin.sym} 400 1830 0 0 {name=ls11 lab=vss}
+T {LO lines from the couplings at the macro edge, about 150 um} 420 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=C30[4:0] model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 800 570 0 0 {name=ls12 lab=degen_1,degen_2,degen_3,degen_4,tail}
+C {lab_pin.sym} 800 630 0 0 {name=ls13 lab=vss}
+T {degeneration ends and the common tail node} 820 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4600 3600 0 0 {name=C31[9:0] model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 4600 3570 0 0 {name=ls14 lab=bank_qp_0,bank_qp_1,bank_qp_2,bank_qp_3,bank_qn_0,bank_qn_1,bank_qn_2,bank_qn_3,bank_ip,bank_in}
+C {lab_pin.sym} 4600 3630 0 0 {name=ls15 lab=vss}
+T {bank drains} 4620 3580 0 0 0.2 0.2 {}

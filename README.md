@@ -24,7 +24,7 @@ pd -- one level shifter -- qm_bias header and bias lines; pd also clears the dec
 | rf_p, rf_n | in | RF, 100 ohm differential, AC-coupled |
 | lo_p, lo_n | in | LO, 0 dBm available from 100 ohm, AC-coupled |
 | if_p, if_n | out | IF, into 1 kohm differential and 1 pF per pin |
-| pd | in | 1 powers down |
+| pd | in | 1 powers down. While pd is low, the level shifter's pull-up draws about 2.4 uA from vcc |
 | gtrim[3:0] | in | gain trim, mid-scale 8 |
 | ptrim[3:0] | in | phase trim, mid-scale 8 |
 
