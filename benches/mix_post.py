@@ -5,14 +5,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from quadmix.bench import (IF_FREQUENCY, LO_FREQUENCY, differential, if_readings_at, report, report_followers,
                            signal, waves)
-from quadmix.measure import MeasurementError, agreed, average, gain_db, irr_agreed, lowest, tone
+from quadmix.measure import (IRR_LIMIT_DB, UNTRIMMED_IRR_LIMIT_DB, MeasurementError, agreed, average, gain_db,
+                             irr_agreed, lowest, tone)
 
 IMAGE_END = 250e-9  # the deck's tone switch
 WANTED_END = 450e-9
 RF_WINDOW = 100e-9  # whole cycles of 5.200, 5.170 and 5.140 GHz alike
 RESIDUE = 1e-4  # share of the wanted output below which a second difference is residue
-IRR_AGREEMENT_DB = 0.5
-IRR_LIMIT_DB = 35  # the specification's image rejection, where the agreement matters
 GAIN_AGREEMENT_DB = 0.05
 
 
@@ -33,7 +32,8 @@ rf_pins = pin_tone(record, "rf_p", "rf_n", 5.2e9)
 
 # GAIN AND IMAGE REJECTION
 report("gain_db", agreed([gain_db(reading, rf_pins) for reading in wanted], GAIN_AGREEMENT_DB, "gain"))
-report("irr_db", irr_agreed(wanted, image, IRR_AGREEMENT_DB, IRR_LIMIT_DB))
+# The figure feeds the nominal rows at one limit and the seeds' untrimmed row at the other
+report("irr_db", irr_agreed(wanted, image, IRR_LIMIT_DB, UNTRIMMED_IRR_LIMIT_DB))
 
 # SUPPLY CURRENT, vcc and vddd
 supply = -(signal(record, "i(vcc)") + signal(record, "i(vddd)"))

@@ -6,6 +6,8 @@ import numpy as np
 MINIMUM_POINTS = 8
 LINEAR_SPREAD_DB = 0.2  # largest gain spread over the small-signal steps of a P1dB sweep
 SERIES_LIMIT = 0.5  # |omega * step| below which the segment weights use their series
+IRR_LIMIT_DB = 35  # the specification's image rejection after trim
+UNTRIMMED_IRR_LIMIT_DB = 25  # the specification's image rejection before trim
 
 
 class MeasurementError(ValueError):
@@ -312,29 +314,39 @@ def agreed(readings, tolerance, name):
     return readings[-1]
 
 
-def irr_agreed(wanted_readings, image_readings, tolerance_db, reference_db):
-    """Image rejection of the last reading pair, once the last two pairs agree.
+# A slowest mode that keeps at most 0.75 of itself each period has at most three times its last change to come
+REMAINING_CHANGES = 3
 
-    Two readings agree when their rejections differ by at most tolerance_db, or when their
-    image amplitudes, each taken against its wanted amplitude, differ by less than
-    tolerance_db would move an image at reference_db (the row's limit). Near the limit the
-    rule is the plain one. Far above it, an image of -55 dB need not hold still to 0.5 dB,
-    which would ask for a precision far below the residues of the record.
+
+def irr_agreed(wanted_readings, image_readings, *limits_db):
+    """Image rejection of the worse of the last two reading pairs, once its verdict holds.
+
+    Each image is taken as a linear share of its wanted output, and its last change is carried
+    on for REMAINING_CHANGES more IF periods in the same direction. NotSettled is raised when the
+    share reached that way lies on the other side of any of limits_db from the worse reading.
+    Scatter far from a limit is then harmless, while an image creeping towards one is caught.
     """
     pairs = list(zip(wanted_readings, image_readings))
     if len(pairs) < 2 or len(pairs) != len(wanted_readings) or len(pairs) != len(image_readings):
         raise MeasurementError(f"two successive pairs of readings needed, got {len(wanted_readings)} "
                                f"and {len(image_readings)}")
-    tolerance = _positive(tolerance_db, "tolerance")
-    reference = _number(reference_db, "reference")
-    shares = [_amplitude(image, "image amplitude") / _amplitude(wanted, "wanted amplitude") for wanted, image in pairs]
-    rejections = [-20 * math.log10(share) for share in shares]
-    allowed = (10 ** (tolerance / 20) - 1) * 10 ** (-reference / 20)
-    if abs(rejections[-1] - rejections[-2]) > tolerance and abs(shares[-1] - shares[-2]) > allowed:
-        raise NotSettled(f"image rejection: successive readings {rejections[-2]:.4g} and {rejections[-1]:.4g} dB "
-                         f"differ by more than {tolerance:g} dB, and the image moved by {abs(shares[-1] - shares[-2]):.3g} "
-                         f"of the wanted output, over {allowed:.3g}")
-    return rejections[-1]
+    if not limits_db:
+        raise MeasurementError("image rejection: no limit to hold the readings against")
+    limits = [_number(limit, "limit") for limit in limits_db]
+    shares = [_amplitude(image, "image amplitude") / _amplitude(wanted, "wanted amplitude")
+              for wanted, image in pairs][-2:]
+    worse = -20 * math.log10(max(shares))
+
+    # The share is a phasor's magnitude, so a change carried through zero comes out positive
+    carried = abs(shares[1] + REMAINING_CHANGES * (shares[1] - shares[0]))
+    carried_db = math.inf if carried == 0 else -20 * math.log10(carried)
+    for limit in limits:
+        if (worse >= limit) != (carried_db >= limit):
+            readings = [-20 * math.log10(share) for share in shares]
+            raise NotSettled(f"image rejection: successive readings {readings[0]:.4g} and {readings[1]:.4g} dB "
+                             f"carried on for {REMAINING_CHANGES} more periods reach {carried_db:.4g} dB, "
+                             f"across the limit of {limit:g} dB")
+    return worse
 
 
 # FIGURES

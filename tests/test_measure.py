@@ -61,8 +61,9 @@ def replace_line(number, text):
     replace_line(4, " 3.0e-09 0.3 inf"),
     replace_line(4, " 2.0e-09 0.3 -1"),
     lambda lines: lines[:6],
+    lambda lines: [lines[0].replace("i(vcc)", "V(if_p)")] + lines[1:],
 ], ids=["empty", "no header", "not time first", "short row", "long row", "not a number", "nan",
-        "inf", "time repeats", "few points"])
+        "inf", "time repeats", "few points", "repeated name"])
 def test_read_waves_garbled(tmp_path, garble):
     path = tmp_path / "bad.dat"
     path.write_text("\n".join(garble(GOOD.splitlines())))
@@ -211,6 +212,8 @@ def test_iip3_worst_case():
     expected = -30 + 10 * math.log10(0.5 / 0.02)
     assert iip3_dbm(-30, [1.0, 0.5], [0.01, 0.02]) == pytest.approx(expected)
     assert iip3_dbm(-30, [0.5, 1.0], [0.02, 0.01]) == pytest.approx(expected)
+    assert iip3_dbm(-30, [1.0, 0.5], [0.02, 0.01]) == pytest.approx(expected)
+    assert iip3_dbm(-30, [0.5, 1.0], [0.01, 0.02]) == pytest.approx(expected)
     with pytest.raises(MeasurementError):
         iip3_dbm(-30, [1.0], [0.01, 0.02])
 
@@ -428,48 +431,85 @@ def test_iip3_windows_garbled():
 
 # IMAGE REJECTION AGREEMENT
 
-from quadmix.measure import irr_agreed  # noqa: E402
+from quadmix.measure import IRR_LIMIT_DB, UNTRIMMED_IRR_LIMIT_DB, irr_agreed  # noqa: E402
 
 
 def images(*rejections_db, wanted=0.02):
     return [wanted] * len(rejections_db), [wanted * 10 ** (-value / 20) for value in rejections_db]
 
 
-def test_irr_agreed_near_the_limit_both_orders():
-    assert irr_agreed(*images(36.0, 36.4), 0.5, 35) == pytest.approx(36.4)
-    assert irr_agreed(*images(36.4, 36.0), 0.5, 35) == pytest.approx(36.0)
-    for pair in (36.0, 36.7), (36.7, 36.0):
+def test_irr_agreed_creeping_towards_the_limit():
+    # A true 34 dB image read as 36.0 and then 35.6 dB reaches 34.5 dB three periods on
+    with pytest.raises(NotSettled):
+        irr_agreed(*images(36.0, 35.6), IRR_LIMIT_DB)
+    for pair in (36.7, 36.0), (36.4, 36.0):
         with pytest.raises(NotSettled):
-            irr_agreed(*images(*pair), 0.5, 35)
+            irr_agreed(*images(*pair), IRR_LIMIT_DB)
+
+
+def test_irr_agreed_reports_the_worse_reading():
+    # A true 45 dB image read as 46 and then 44 dB reaches 39.8 dB three periods on
+    assert irr_agreed(*images(46.0, 44.0), IRR_LIMIT_DB) == pytest.approx(44.0)
+    assert irr_agreed(*images(44.0, 46.0), IRR_LIMIT_DB) == pytest.approx(44.0)
+    assert irr_agreed(*images(36.0, 36.4), IRR_LIMIT_DB) == pytest.approx(36.0)
 
 
 def test_irr_agreed_far_above_the_limit():
-    # 54 and 55.5 dB differ by 1.5 dB, but the image moved by 0.0003 of the wanted output,
-    # less than 0.5 dB of an image at 35 dB (0.00105)
-    assert irr_agreed(*images(54.0, 55.5), 0.5, 35) == pytest.approx(55.5)
-    assert irr_agreed(*images(55.5, 54.0), 0.5, 35) == pytest.approx(54.0)
+    # 5 dB of scatter at 50 to 55 dB moves the share by 0.0014 of the wanted output
+    assert irr_agreed(*images(55.0, 50.0), IRR_LIMIT_DB) == pytest.approx(50.0)
+    assert irr_agreed(*images(50.0, 55.0), IRR_LIMIT_DB) == pytest.approx(50.0)
 
 
-def test_irr_agreed_catches_a_settling_image_at_the_limit():
-    # A true 33 dB image still decaying from 41 dB must not pass as settled
-    with pytest.raises(NotSettled):
-        irr_agreed(*images(41.0, 36.0), 0.5, 35)
-    with pytest.raises(NotSettled):
-        irr_agreed(*images(36.0, 41.0), 0.5, 35)
+def test_irr_agreed_shrinking_image_through_zero():
+    # 0.0158 falling to 0.0089 of the wanted output is carried to -0.0119, an image of 38.5 dB
+    assert irr_agreed(*images(36.0, 41.0), IRR_LIMIT_DB) == pytest.approx(36.0)
+    assert irr_agreed(*images(36.0, 41.0), 39) == pytest.approx(36.0)
+
+
+def test_irr_agreed_below_the_limit():
+    assert irr_agreed(*images(33.2, 33.0), IRR_LIMIT_DB) == pytest.approx(33.0)
+    assert irr_agreed(*images(33.0, 33.2), IRR_LIMIT_DB) == pytest.approx(33.0)
+    for pair in (34.0, 34.8), (33.5, 34.0):
+        with pytest.raises(NotSettled):
+            irr_agreed(*images(*pair), IRR_LIMIT_DB)
+
+
+def test_irr_agreed_negative():
+    assert irr_agreed(*images(-3.0, -3.2), IRR_LIMIT_DB) == pytest.approx(-3.2)
+    assert irr_agreed(*images(-3.2, -3.0), IRR_LIMIT_DB) == pytest.approx(-3.2)
+    assert irr_agreed(*images(-3.0, -3.2), -10) == pytest.approx(-3.2)
+
+
+def test_irr_agreed_holds_every_limit():
+    # A true 24 dB image read as 26.0 and then 25.6 dB reaches 24.5 dB three periods on
+    assert irr_agreed(*images(26.0, 25.6), IRR_LIMIT_DB) == pytest.approx(25.6)
+    for limits in (IRR_LIMIT_DB, UNTRIMMED_IRR_LIMIT_DB), (UNTRIMMED_IRR_LIMIT_DB, IRR_LIMIT_DB):
+        with pytest.raises(NotSettled):
+            irr_agreed(*images(26.0, 25.6), *limits)
+    assert irr_agreed(*images(46.0, 44.0), IRR_LIMIT_DB, UNTRIMMED_IRR_LIMIT_DB) == pytest.approx(44.0)
+    assert irr_agreed(*images(30.0, 30.4), IRR_LIMIT_DB, UNTRIMMED_IRR_LIMIT_DB) == pytest.approx(30.0)
 
 
 def test_irr_agreed_reads_the_last_pair_and_takes_phasors():
-    wanted = [0.02 * cmath.exp(0.3j), 0.021 * cmath.exp(0.3j)]
-    image = [0.02 * 10 ** (-2), 0.021 * 10 ** (-2.01)]
-    assert irr_agreed(wanted, image, 0.5, 35) == pytest.approx(40.2)
+    wanted = [0.02, 0.02 * cmath.exp(0.3j), 0.021 * cmath.exp(0.3j)]
+    image = [0.02 * 10 ** (-1.5), 0.02 * 10 ** (-2), 0.021 * 10 ** (-2.01) * cmath.exp(-1j)]
+    assert irr_agreed(wanted, image, IRR_LIMIT_DB) == pytest.approx(40.0)
 
 
 def test_irr_agreed_garbled():
     with pytest.raises(MeasurementError):
-        irr_agreed([0.02], [0.0002], 0.5, 35)
+        irr_agreed([0.02], [0.0002], IRR_LIMIT_DB)
     with pytest.raises(MeasurementError):
-        irr_agreed([0.02, 0.02], [0.0002], 0.5, 35)
+        irr_agreed([0.02, 0.02], [0.0002], IRR_LIMIT_DB)
     with pytest.raises(MeasurementError):
-        irr_agreed([0.02, None], [0.0002, 0.0002], 0.5, 35)
+        irr_agreed([0.02, None], [0.0002, 0.0002], IRR_LIMIT_DB)
     with pytest.raises(MeasurementError):
-        irr_agreed([0.02, 0.02], [0.0002, float("nan")], 0.5, 35)
+        irr_agreed([0.02, 0.02], [0.0002, float("nan")], IRR_LIMIT_DB)
+    with pytest.raises(MeasurementError):
+        irr_agreed([None, 0.02, 0.02], [0.0002, 0.0002, 0.0002], IRR_LIMIT_DB)
+    with pytest.raises(MeasurementError):
+        irr_agreed([0.02, 0.02], [0.0002, 0.0], IRR_LIMIT_DB)
+    with pytest.raises(MeasurementError):
+        irr_agreed([0.02, 0.02], [0.0002, 0.0002], None)
+    with pytest.raises(MeasurementError):
+        irr_agreed([0.02, 0.02], [0.0002, 0.0002])
