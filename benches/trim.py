@@ -1,21 +1,18 @@
-"""Image-rejection trim of one corner and seed: codes chosen at typical, IRR confirmed at the corner."""
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from quadmix.bench import QUAD_NODES, differential, if_readings_at, quad_errors_agreed, quad_phasors, report
-from quadmix.measure import irr_agreed, read_waves, tone
+from quadmix.bench import (QUAD_END, QUAD_NODES, differential, if_readings_at, quad_errors_agreed, quad_phasors,
+                           report)
+from quadmix.measure import IRR_LIMIT_DB, irr_agreed, read_waves, tone
 from quadmix.spicerun import ROOT, deck, given, image_then_wanted, rf_tone, run
 from quadmix.trim import (GAIN_TRIM_STEP, MID_CODE, PHASE_TRIM_STEP, choose_codes, code_margin, typical_corner,
                           typical_header)
 
-CHOICE_END = 201.7e-9  # four IF periods from 68 ns, a period after the gain-tap lines settle (35 ns)
 IMAGE_END = 250e-9  # as benches/mix.sp
 WANTED_END = 450e-9
 RESIDUE = 1e-4
-IRR_AGREEMENT_DB = 0.5
-IRR_LIMIT_DB = 35  # the specification's image rejection after trim
 LEVELS = ".param rfamp=0.02828 loamp=0.8944 pdhigh=0 assert=0.5 release=1 reassert=2"
 
 folder = Path(given("DIR"))
@@ -30,9 +27,9 @@ def codes(gain, phase):
 # CODE CHOICE AT TYPICAL, SAME SEED
 saved = " ".join(QUAD_NODES)
 body = "\n".join([rf_tone(), ".param frf=5.2e9", LEVELS, codes(MID_CODE, MID_CODE)])
-control = f"save {saved}\ntran 5p {CHOICE_END} 0 5p\nwrdata choice.txt {saved}"
+control = f"save {saved}\ntran 5p {QUAD_END} 0 5p\nwrdata choice.txt {saved}"
 run(deck("trim code choice at typical, mid-scale codes", typical, body, control), "choice", folder)
-g_mid, phi_mid = quad_errors_agreed(quad_phasors(read_waves(folder / "choice.txt"), CHOICE_END))
+g_mid, phi_mid = quad_errors_agreed(quad_phasors(read_waves(folder / "choice.txt"), QUAD_END))
 choice = choose_codes(g_mid, phi_mid, GAIN_TRIM_STEP, PHASE_TRIM_STEP)
 print(f"typical, mid codes: g = {g_mid:.5f}, phase error = {phi_mid:.3f} deg")
 print(f"chosen codes: gain {choice.gain_code}, phase {choice.phase_code}, predicted {choice.irr_db:.1f} dB")
@@ -47,7 +44,7 @@ record = read_waves(folder / "trimmed.txt")
 scale = abs(tone(record["time"], differential(record, "if_p", "if_n"), 30e6, WANTED_END - 1 / 30e6, 1))
 wanted = if_readings_at(record, WANTED_END, RESIDUE * scale)
 image = if_readings_at(record, IMAGE_END, RESIDUE * scale)
-report("irr_db", irr_agreed(wanted, image, IRR_AGREEMENT_DB, IRR_LIMIT_DB))
+report("irr_db", irr_agreed(wanted, image, IRR_LIMIT_DB))
 report("code_margin", code_margin(choice.gain_code, choice.phase_code))
 report("gain_code", choice.gain_code)
 report("phase_code", choice.phase_code)

@@ -1,11 +1,11 @@
-"""Helpers shared by the bench posts: the run folder, differential vectors and figure lines."""
 import math
 import os
 from pathlib import Path
 
 import numpy as np
 
-from quadmix.measure import if_readings, read_waves, signal
+from quadmix.measure import agreed, average, if_readings, lowest, read_waves, signal
+from quadmix.trim import quad_errors
 
 IF_FREQUENCY = 30e6
 LO_FREQUENCY = 5.17e9
@@ -31,6 +31,7 @@ def report(name, value):
 
 
 QUAD_NODES = ("v(xdut.xanalog.iout_p)", "v(xdut.xanalog.iout_n)", "v(xdut.xanalog.qout_p)", "v(xdut.xanalog.qout_n)")
+QUAD_END = 201.7e-9  # four IF periods from 68 ns, a period after the gain-tap lines settle (35 ns)
 QUAD_RESIDUE = 1e-4  # share of the I amplitude below which a second difference is residue
 PHASE_AGREEMENT_DEG = 0.05
 GAIN_AGREEMENT_DB = 0.05
@@ -52,9 +53,6 @@ def quad_phasors(record, end):
 
 def quad_errors_agreed(readings):
     """(g, phi) of the last reading, once two successive readings agree."""
-    from quadmix.measure import agreed
-    from quadmix.trim import quad_errors
-
     errors = [quad_errors(i_phasor, q_phasor) for i_phasor, q_phasor in readings]
     g = agreed([20 * math.log10(g) for g, _ in errors], GAIN_AGREEMENT_DB, "I/Q gain ratio")
     phi = agreed([phi for _, phi in errors], PHASE_AGREEMENT_DEG, "I/Q phase error")
@@ -71,8 +69,6 @@ FOLLOWERS = ("input_p", "input_n", "output_ip", "output_in", "output_qp", "outpu
 
 def report_followers(record, start, end):
     """Least emitter current of every LO follower, and the least of each kind as a share of its mean."""
-    from quadmix.measure import average, lowest
-
     time = record["time"]
     shares = {}
     for name in FOLLOWERS:
