@@ -1,20 +1,19 @@
-"""Trim steps at typical: both trims stepped together over all 16 codes, and each alone by one code at mid-scale."""
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from quadmix.bench import QUAD_NODES, quad_errors_agreed, quad_phasors, report
+from quadmix.bench import QUAD_END, QUAD_NODES, quad_errors_agreed, quad_phasors, report
 from quadmix.measure import lowest, read_waves, signal
 from quadmix.spicerun import deck, given, rf_tone, run
-from quadmix.trim import CODES, MID_CODE, joint_half_step_irr_db, trim_step
+from quadmix.trim import (CODES, GAIN_TRIM_STEP, MID_CODE, PHASE_TRIM_STEP, joint_half_step_irr_db, trim_step,
+                          typed_step_code_error)
 
-END = 168.7e-9  # four IF periods after the gain-tap lines settle from the operating point (35 ns)
 STIMULUS = rf_tone() + "\n.param frf=5.2e9 rfamp=0.02828 loamp=0.8944 pdhigh=0 assert=0.5 release=1 reassert=2"
 CORE = "xdut.xanalog.xcore"
 FOLLOWERS = {"ip": 15, "in": 16, "qp": 17, "qn": 18}  # branch -> output follower XQ number
-WORKERS = 3
+WORKERS = 2
 
 folder = Path(given("DIR"))
 header = Path(given("HEADER")).read_text()
@@ -30,11 +29,12 @@ def simulate(codes):
     gain_code, phase_code = codes
     name = f"code_g{gain_code}_p{phase_code}"
     body = "\n".join([STIMULUS, f".param gcode={gain_code} pcode={phase_code}"])
-    control = f"save {saved} {currents}\ntran 5p {END} 0 5p\n{sums}\nwrdata {name}.txt {written}"
+    control = f"save {saved} {currents}\ntran 5p {QUAD_END} 0 5p\n{sums}\nwrdata {name}.txt {written}"
     run(deck(f"trim step, gain code {gain_code}, phase code {phase_code}", header, body, control), name, folder)
     record = read_waves(folder / f"{name}.txt")
-    least = min(lowest(record["time"], signal(record, f"follower_{branch}"), END - 100e-9, END) for branch in FOLLOWERS)
-    return quad_errors_agreed(quad_phasors(record, END)), least
+    least = min(lowest(record["time"], signal(record, f"follower_{branch}"), QUAD_END - 100e-9, QUAD_END)
+                for branch in FOLLOWERS)
+    return quad_errors_agreed(quad_phasors(record, QUAD_END)), least
 
 
 pairs = [(code, code) for code in range(CODES)] + [(MID_CODE + 1, MID_CODE), (MID_CODE, MID_CODE + 1)]
@@ -59,7 +59,16 @@ print(f"worst pair: codes {result.worst_pair} and {result.worst_pair + 1}")
 report("half_step_irr_db", result.irr_db)
 report("gain_step_pct", 100 * abs(result.worst_gain_step.gain))
 report("phase_step_deg", abs(result.worst_phase_step.phase))
-report("gain_monotonic", int(result.gain_monotonic))
-report("phase_monotonic", int(result.phase_monotonic))
+report("gain_reversals", result.gain_reversals)
+report("phase_reversals", result.phase_reversals)
+
+# TYPED STEPS AGAINST THE JOINT SWEEP
+typed = typed_step_code_error(joint, GAIN_TRIM_STEP, PHASE_TRIM_STEP)
+print("codes as the typed gain step reads them:", " ".join(f"{code:.2f}" for code in typed.gain_codes))
+print("codes as the typed phase step reads them:", " ".join(f"{code:.2f}" for code in typed.phase_codes))
+print(f"largest code error: {typed.worst_trim} trim at code {typed.worst_code}")
+report("typed_step_code_error", typed.codes)
+
+# LO OUTPUT FOLLOWERS
 for code in range(CODES):
     report(f"lo_output_min_ma_p{code}", 1e3 * results[code, code][1])

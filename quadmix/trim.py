@@ -105,6 +105,14 @@ def _step_vector(step, name):
     return np.array([math.log1p(step.gain), step.phase])
 
 
+def _step_matrix(gain_trim, phase_trim):
+    steps = np.column_stack([_step_vector(gain_trim, "gain trim step"), _step_vector(phase_trim, "phase trim step")])
+    scale = np.abs(steps).max()
+    if scale == 0 or abs(np.linalg.det(steps)) < 1e-9 * scale ** 2:
+        raise MeasurementError(f"the two trims move the errors along one line: {gain_trim!r}, {phase_trim!r}")
+    return steps
+
+
 def choose_codes(g, phi, gain_trim, phase_trim, mid=MID_CODE, codes=CODES):
     """Gain and phase codes that best cancel g and phi measured at mid-scale.
 
@@ -115,10 +123,7 @@ def choose_codes(g, phi, gain_trim, phase_trim, mid=MID_CODE, codes=CODES):
     """
     _code_range(mid, codes)
     error = np.array(_error_pair(g, phi))
-    steps = np.column_stack([_step_vector(gain_trim, "gain trim step"), _step_vector(phase_trim, "phase trim step")])
-    scale = np.abs(steps).max()
-    if scale == 0 or abs(np.linalg.det(steps)) < 1e-9 * scale ** 2:
-        raise MeasurementError(f"the two trims move the errors along one line: {gain_trim!r}, {phase_trim!r}")
+    steps = _step_matrix(gain_trim, phase_trim)
     exact = mid - np.linalg.solve(steps, error)
     clamped = [not -0.5 <= value < codes - 0.5 for value in exact]
 
@@ -156,15 +161,16 @@ def _trim_curve(curve, codes, name):
             raise MeasurementError(f"NaN or infinity in the {part} of {name}")
     if np.any(g_by_code <= 0):
         raise MeasurementError(f"g of {name} must be positive")
-    return np.diff(np.log(g_by_code)), np.diff(phi_by_code)
+    return np.log(g_by_code), phi_by_code
 
 
 def _half_irr(log_g, phase):
     return irr_formula(math.exp(log_g / 2), phase / 2)
 
 
-def _monotonic(steps):
-    return bool(np.all(steps > 0) or np.all(steps < 0))
+def _reversals(shares):
+    # A step that does not move at all counts against either direction
+    return int(min(np.count_nonzero(shares <= 0), np.count_nonzero(shares >= 0)))
 
 
 class JointHalfStep(NamedTuple):
@@ -174,8 +180,16 @@ class JointHalfStep(NamedTuple):
     phase_steps: tuple  # the same for the phase trim
     worst_gain_step: TrimStep
     worst_phase_step: TrimStep
-    gain_monotonic: bool
-    phase_monotonic: bool
+    gain_reversals: int  # adjacent steps against the trim's main direction
+    phase_reversals: int
+
+    @property
+    def gain_monotonic(self):
+        return self.gain_reversals == 0
+
+    @property
+    def phase_monotonic(self):
+        return self.phase_reversals == 0
 
 
 def joint_half_step_irr_db(joint_curve, mid, gain_next, phase_next, codes=CODES):
@@ -185,9 +199,10 @@ def joint_half_step_irr_db(joint_curve, mid, gain_next, phase_next, codes=CODES)
     (g, phi) at mid-scale and with the gain or the phase trim one code up, which give each
     trim's own step vector. Each adjacent joint step is split into multiples of those two
     vectors, and the half step of a pair is half the longer diagonal of the cell that its two
-    parts span. A trim is monotonic when its share keeps one sign over all 15 pairs.
+    parts span. A trim is monotonic when its share keeps one sign over all 15 pairs, and each
+    step of the other sign counts as a reversal.
     """
-    logs, phases = _trim_curve(joint_curve, codes, "the joint sweep")
+    logs, phases = (np.diff(values) for values in _trim_curve(joint_curve, codes, "the joint sweep"))
     start = np.array(_error_pair(*mid))
     gain_vector = np.array(_error_pair(*gain_next)) - start
     phase_vector = np.array(_error_pair(*phase_next)) - start
@@ -209,7 +224,34 @@ def joint_half_step_irr_db(joint_curve, mid, gain_next, phase_next, codes=CODES)
     return JointHalfStep(irr, pair, tuple(shares[0]), tuple(shares[1]),
                          TrimStep(math.expm1(gain_part[0]), float(gain_part[1])),
                          TrimStep(math.expm1(phase_part[0]), float(phase_part[1])),
-                         _monotonic(shares[0]), _monotonic(shares[1]))
+                         _reversals(shares[0]), _reversals(shares[1]))
+
+
+class TypedStepError(NamedTuple):
+    codes: float  # largest error, in codes
+    worst_code: int
+    worst_trim: str  # "gain" or "phase"
+    gain_codes: tuple  # each joint code as the typed steps read it, gain trim
+    phase_codes: tuple  # the same for the phase trim
+
+
+def typed_step_code_error(joint_curve, gain_trim, phase_trim, mid=MID_CODE, codes=CODES):
+    """How many codes the typed TrimSteps misplace the codes of a joint sweep.
+
+    joint_curve is (g by code, phi by code) with both trims at code k. The typed steps read
+    each code's move from mid-scale as a number of codes of each trim, which should be k - mid
+    for both. The largest difference over all codes and both trims is returned.
+    """
+    _code_range(mid, codes)
+    steps = _step_matrix(gain_trim, phase_trim)
+    log_g, phase = _trim_curve(joint_curve, codes, "the joint sweep")
+
+    moves = np.vstack([log_g - log_g[mid], phase - phase[mid]])
+    read = np.linalg.solve(steps, moves) + mid
+    errors = np.abs(read - np.arange(codes))
+    trim, code = np.unravel_index(np.argmax(errors), errors.shape)
+    return TypedStepError(float(errors[trim, code]), int(code), ("gain", "phase")[trim],
+                          tuple(read[0]), tuple(read[1]))
 
 
 # TYPICAL HEADER

@@ -11,7 +11,7 @@ import pytest
 
 from quadmix.measure import MeasurementError, irr_formula, irr_from_iq
 from quadmix.trim import (HeaderError, TrimStep, choose_codes, code_margin, joint_half_step_irr_db, quad_errors,
-                          trim_step, typical_corner, typical_header)
+                          trim_step, typed_step_code_error, typical_corner, typical_header)
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "quadmix.limits.toml"
@@ -127,40 +127,57 @@ def test_code_margin():
 # TRIM STEPS
 
 CODE = np.arange(16)
+START = (0.98, 0.2)  # g and degrees at mid-scale
 GAIN_STEP = (math.log(1.0133), -0.16)  # log g and degrees a code
 PHASE_STEP = (math.log(1.0004), 0.56)
 
 
-def joint_sweep(gain_codes=CODE, phase_codes=CODE, start=(0.98, 0.2)):
-    log_g = math.log(start[0]) + GAIN_STEP[0] * (gain_codes - 8) + PHASE_STEP[0] * (phase_codes - 8)
-    phase = start[1] + GAIN_STEP[1] * (gain_codes - 8) + PHASE_STEP[1] * (phase_codes - 8)
+def errors(gain_position, phase_position, gain_step=GAIN_STEP):
+    log_g = math.log(START[0]) + gain_step[0] * (gain_position - 8) + PHASE_STEP[0] * (phase_position - 8)
+    phase = START[1] + gain_step[1] * (gain_position - 8) + PHASE_STEP[1] * (phase_position - 8)
     return np.exp(log_g), phase
 
 
-def mid_points(start=(0.98, 0.2)):
-    mid = start
-    gain_next = (start[0] * math.exp(GAIN_STEP[0]), start[1] + GAIN_STEP[1])
-    phase_next = (start[0] * math.exp(PHASE_STEP[0]), start[1] + PHASE_STEP[1])
-    return mid, gain_next, phase_next
+def sweep(gain_wiring=CODE, phase_wiring=CODE, gain_step=GAIN_STEP):
+    # The joint sweep and the two mid-scale runs of the trimstep bench, where a wiring gives the
+    # tap or bank position that each code reaches
+    joint = errors(gain_wiring, phase_wiring, gain_step)
+    mid = errors(gain_wiring[8], phase_wiring[8], gain_step)
+    gain_next = errors(gain_wiring[9], phase_wiring[8], gain_step)
+    phase_next = errors(gain_wiring[8], phase_wiring[9], gain_step)
+    return joint, mid, gain_next, phase_next
 
 
-def test_joint_half_step_even_trims():
-    result = joint_half_step_irr_db(joint_sweep(), *mid_points())
-    expected = min(irr_formula(math.exp((GAIN_STEP[0] + sign * PHASE_STEP[0]) / 2), (GAIN_STEP[1] + sign * PHASE_STEP[1]) / 2)
-                   for sign in (1, -1))
-    assert result.irr_db == pytest.approx(expected)
-    assert result.irr_db == pytest.approx(46.96, abs=0.01)  # the difference diagonal is the longer
+def bent(first_step, last_step):
+    steps = np.ones(15)
+    steps[0], steps[14] = first_step, last_step
+    positions = np.concatenate(([0.0], np.cumsum(steps)))
+    return positions - positions[8] + 8
+
+
+@pytest.mark.parametrize("gain_phase, irr", [(-0.16, 46.962), (0.16, 46.686)])
+def test_joint_half_step_longer_diagonal(gain_phase, irr):
+    # The gain trim's own phase step opposes the phase trim's, so the difference diagonal is the
+    # longer, or shares its sign, so the sum is
+    gain_step = (GAIN_STEP[0], gain_phase)
+    joint, mid, gain_next, phase_next = sweep(gain_step=gain_step)
+    result = joint_half_step_irr_db(joint, mid, gain_next, phase_next)
+    assert result.irr_db == pytest.approx(irr, abs=1e-3)
     assert result.worst_gain_step.gain == pytest.approx(0.0133)
+    assert result.worst_gain_step.phase == pytest.approx(gain_phase)
     assert result.worst_phase_step.phase == pytest.approx(0.56)
     assert result.gain_steps == pytest.approx([1] * 15) and result.phase_steps == pytest.approx([1] * 15)
-    assert result.gain_monotonic and result.phase_monotonic
+    assert result.gain_reversals == 0 and result.phase_reversals == 0
+
+    exchanged = joint_half_step_irr_db(joint, mid, phase_next, gain_next)
+    assert exchanged.irr_db == pytest.approx(irr, abs=1e-3)
+    assert exchanged.worst_gain_step.phase == pytest.approx(0.56)
 
 
 @pytest.mark.parametrize("pair", [0, 14])
 def test_joint_half_step_picks_the_largest_pair(pair):
-    phase_codes = np.concatenate(([0.0], np.cumsum(np.where(np.arange(15) == pair, 2.0, 1.0))))
-    phase_codes = phase_codes - phase_codes[8] + 8
-    result = joint_half_step_irr_db(joint_sweep(phase_codes=phase_codes), *mid_points())
+    phase_wiring = bent(2.0, 1.0) if pair == 0 else bent(1.0, 2.0)
+    result = joint_half_step_irr_db(*sweep(phase_wiring=phase_wiring))
     assert result.worst_pair == pair
     assert result.worst_phase_step.phase == pytest.approx(2 * 0.56)
     assert result.phase_monotonic
@@ -168,36 +185,91 @@ def test_joint_half_step_picks_the_largest_pair(pair):
 
 def test_joint_half_step_swapped_gain_taps():
     # Taps 10 and 11 exchanged: the step 9 to 10 doubles and 10 to 11 turns back
-    gain_codes = CODE.copy()
-    gain_codes[[10, 11]] = gain_codes[[11, 10]]
-    result = joint_half_step_irr_db(joint_sweep(gain_codes=gain_codes), *mid_points())
+    gain_wiring = CODE.copy()
+    gain_wiring[[10, 11]] = gain_wiring[[11, 10]]
+    result = joint_half_step_irr_db(*sweep(gain_wiring=gain_wiring))
+    assert result.gain_reversals == 1 and result.phase_reversals == 0
     assert not result.gain_monotonic and result.phase_monotonic
     assert result.gain_steps[9] == pytest.approx(2) and result.gain_steps[10] == pytest.approx(-1)
     assert result.worst_gain_step.gain == pytest.approx(1.0133 ** 2 - 1)
     assert result.irr_db < 43
 
 
-def test_joint_half_step_sign_of_the_phase_trim():
-    # A phase bank wired the wrong way round shows as negative shares
-    phase_codes = 16 - CODE
-    result = joint_half_step_irr_db(joint_sweep(phase_codes=phase_codes), *mid_points())
-    assert result.phase_steps == pytest.approx([-1] * 15)
+def test_joint_half_step_swapped_phase_bits():
+    # pth[0] and pth[1] exchanged in the binary bank: code 9 reaches position 10, so the
+    # mid-scale phase step is doubled and four steps turn back
+    phase_wiring = (CODE & 12) | ((CODE & 1) << 1) | ((CODE & 2) >> 1)
+    result = joint_half_step_irr_db(*sweep(phase_wiring=phase_wiring))
+    assert result.phase_reversals == 4 and result.gain_reversals == 0
+    assert result.phase_steps[:4] == pytest.approx([1, -0.5, 1, 0.5])
+
+
+def test_joint_half_step_reversed_phase_bank():
+    # A bank wired the wrong way round, measured through its own mid-scale run
+    result = joint_half_step_irr_db(*sweep(phase_wiring=16 - CODE))
+    forward = joint_half_step_irr_db(*sweep())
+    assert result.phase_steps == pytest.approx([1] * 15)
     assert result.phase_monotonic
+    assert result.worst_phase_step.phase == pytest.approx(-0.56)
+    assert result.irr_db == pytest.approx(forward.irr_db)
 
 
 def test_joint_half_step_garbled():
-    sweep = joint_sweep()
+    (g, phase), mid, gain_next, phase_next = sweep()
+    broken = phase.copy()
+    broken[3] = math.nan
+    for joint in (g[:15], phase[:15]), (g, broken), (-g, phase):
+        with pytest.raises(MeasurementError):
+            joint_half_step_irr_db(joint, mid, gain_next, phase_next)
     with pytest.raises(MeasurementError):
-        joint_half_step_irr_db((sweep[0][:15], sweep[1][:15]), *mid_points())
-    phase = sweep[1].copy()
-    phase[3] = math.nan
+        joint_half_step_irr_db((g, phase), mid, gain_next, gain_next)
+
+
+# TYPED STEPS
+
+def typed(step, scale=1.0):
+    return TrimStep(math.expm1(scale * step[0]), scale * step[1])
+
+
+def test_typed_steps_that_fit():
+    result = typed_step_code_error(sweep()[0], typed(GAIN_STEP), typed(PHASE_STEP))
+    assert result.codes == pytest.approx(0, abs=1e-9)
+    assert result.gain_codes == pytest.approx(list(CODE)) and result.phase_codes == pytest.approx(list(CODE))
+
+
+@pytest.mark.parametrize("gain_scale, phase_scale, error, trim", [
+    (1.0, 0.8, 2.0, "phase"),  # a typed step 0.8 of the true one reads code 0 as -2
+    (2.0, 1.0, 4.0, "gain"),
+    (0.5, 1.0, 8.0, "gain"),
+    (1.0, -1.0, 16.0, "phase"),  # a sign lost in typing
+])
+def test_typed_steps_off_by_a_factor(gain_scale, phase_scale, error, trim):
+    result = typed_step_code_error(sweep()[0], typed(GAIN_STEP, gain_scale), typed(PHASE_STEP, phase_scale))
+    assert result.codes == pytest.approx(error)
+    assert (result.worst_code, result.worst_trim) == (0, trim)
+
+
+@pytest.mark.parametrize("first_step, last_step, code, error", [(1.5, 2.0, 15, 1.0), (2.0, 1.5, 0, 1.0)])
+def test_typed_steps_worst_code_both_ends(first_step, last_step, code, error):
+    joint = sweep(phase_wiring=bent(first_step, last_step))[0]
+    result = typed_step_code_error(joint, typed(GAIN_STEP), typed(PHASE_STEP))
+    assert (result.worst_code, result.worst_trim) == (code, "phase")
+    assert result.codes == pytest.approx(error)
+
+
+def test_typed_steps_garbled():
+    g, phase = sweep()[0]
+    gain_trim, phase_trim = typed(GAIN_STEP), typed(PHASE_STEP)
+    broken = phase.copy()
+    broken[12] = math.inf
+    for joint in (g[:15], phase[:15]), (g, broken), (-g, phase), (g,):
+        with pytest.raises(MeasurementError):
+            typed_step_code_error(joint, gain_trim, phase_trim)
+    for steps in (gain_trim, gain_trim), (gain_trim, tuple(phase_trim)), (gain_trim, TrimStep(0.0, math.nan)):
+        with pytest.raises(MeasurementError):
+            typed_step_code_error((g, phase), *steps)
     with pytest.raises(MeasurementError):
-        joint_half_step_irr_db((sweep[0], phase), *mid_points())
-    with pytest.raises(MeasurementError):
-        joint_half_step_irr_db((-sweep[0], sweep[1]), *mid_points())
-    mid, gain_next, _ = mid_points()
-    with pytest.raises(MeasurementError):
-        joint_half_step_irr_db(sweep, mid, gain_next, gain_next)
+        typed_step_code_error((g, phase), gain_trim, phase_trim, mid=16)
 
 
 # TYPICAL HEADER
