@@ -199,8 +199,8 @@ def joint_half_step_irr_db(joint_curve, mid, gain_next, phase_next, codes=CODES)
     (g, phi) at mid-scale and with the gain or the phase trim one code up, which give each
     trim's own step vector. Each adjacent joint step is split into multiples of those two
     vectors, and the half step of a pair is half the longer diagonal of the cell that its two
-    parts span. A trim is monotonic when its share keeps one sign over all 15 pairs, and each
-    step of the other sign counts as a reversal.
+    parts span. A trim is monotonic when its share keeps one sign over all 15 pairs. Each step
+    against the sign of the majority counts as a reversal.
     """
     logs, phases = (np.diff(values) for values in _trim_curve(joint_curve, codes, "the joint sweep"))
     start = np.array(_error_pair(*mid))
@@ -240,7 +240,7 @@ def typed_step_code_error(joint_curve, gain_trim, phase_trim, mid=MID_CODE, code
 
     joint_curve is (g by code, phi by code) with both trims at code k. The typed steps read
     each code's move from mid-scale as a number of codes of each trim, which should be k - mid
-    for both. The largest difference over all codes and both trims is returned.
+    for both. The largest difference over all codes and both trims is reported in codes.
     """
     _code_range(mid, codes)
     steps = _step_matrix(gain_trim, phase_trim)

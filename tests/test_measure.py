@@ -442,7 +442,7 @@ def test_irr_agreed_creeping_towards_the_limit():
     # A true 34 dB image read as 36.0 and then 35.6 dB reaches 34.5 dB three periods on
     with pytest.raises(NotSettled):
         irr_agreed(*images(36.0, 35.6), IRR_LIMIT_DB)
-    for pair in (36.7, 36.0), (36.4, 36.0):
+    for pair in (36.7, 36.0), (36.4, 36.0), (41.0, 36.0):
         with pytest.raises(NotSettled):
             irr_agreed(*images(*pair), IRR_LIMIT_DB)
 
