@@ -419,24 +419,24 @@ C {lab_pin.sym} 4320 3170 0 0 {name=lb44 lab=bank_qn_3}
 C {lab_pin.sym} 4280 3200 0 0 {name=lb45 lab=pth[3]}
 C {lab_pin.sym} 4320 3230 0 0 {name=lb46 lab=vss}
 C {lab_pin.sym} 4320 3200 0 0 {name=lb47 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2600 3600 0 0 {name=C25[7:0] model=cap_cmim w=1.21e-6 l=1.21e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2600 3600 0 0 {name=C25[10:0] model=cap_cmim w=1.21e-6 l=1.21e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 3570 0 0 {name=lb48 lab=lo_drv_ip}
 C {lab_pin.sym} 2600 3630 0 0 {name=lb49 lab=bank_ip}
-T {mid-code copy on the I branch: 8 units} 2620 3580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 3600 0 0 {name=M20 l=0.13u w=6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+T {I copy: 11 units, the bank's mid-code 8 and 3 more that take out the +0.7 degree that the network leaves at mid codes} 2620 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 3600 0 0 {name=M20 l=0.13u w=8.25u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.28p ad=1.02p ps=10.9u pd=8.72u}
+as=1.53p ad=1.53p ps=13.1u pd=13.1u}
 C {lab_pin.sym} 2820 3570 0 0 {name=lb50 lab=bank_ip}
 C {lab_pin.sym} 2780 3600 0 0 {name=lb51 lab=bank_on}
 C {lab_pin.sym} 2820 3630 0 0 {name=lb52 lab=vss}
 C {lab_pin.sym} 2820 3600 0 0 {name=lb53 lab=vss}
-T {always on, same device as the bit-3 switch} 2840 3580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2600 4000 0 0 {name=C26[7:0] model=cap_cmim w=1.21e-6 l=1.21e-6 m=1 spiceprefix=X}
+T {always on, 0.75 um a unit as in the bank} 2840 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2600 4000 0 0 {name=C26[10:0] model=cap_cmim w=1.21e-6 l=1.21e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 3970 0 0 {name=lb54 lab=lo_drv_in}
 C {lab_pin.sym} 2600 4030 0 0 {name=lb55 lab=bank_in}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 4000 0 0 {name=M21 l=0.13u w=6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 4000 0 0 {name=M21 l=0.13u w=8.25u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.28p ad=1.02p ps=10.9u pd=8.72u}
+as=1.53p ad=1.53p ps=13.1u pd=13.1u}
 C {lab_pin.sym} 2820 3970 0 0 {name=lb56 lab=bank_in}
 C {lab_pin.sym} 2780 4000 0 0 {name=lb57 lab=bank_on}
 C {lab_pin.sym} 2820 4030 0 0 {name=lb58 lab=vss}
@@ -482,7 +482,19 @@ C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=C30[4:0] model=cparasitic C=4f spi
 C {lab_pin.sym} 800 570 0 0 {name=ls12 lab=degen_1,degen_2,degen_3,degen_4,tail}
 C {lab_pin.sym} 800 630 0 0 {name=ls13 lab=vss}
 T {degeneration ends and the common tail node} 820 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4600 3600 0 0 {name=C31[9:0] model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 4600 3570 0 0 {name=ls14 lab=bank_qp_0,bank_qp_1,bank_qp_2,bank_qp_3,bank_qn_0,bank_qn_1,bank_qn_2,bank_qn_3,bank_ip,bank_in}
+C {sg13g2_pr/cap_cpara.sym} 4600 3600 0 0 {name=C31[1:0] model=cparasitic C=0.25f spiceprefix=X}
+C {lab_pin.sym} 4600 3570 0 0 {name=ls14 lab=bank_qp_0,bank_qn_0}
 C {lab_pin.sym} 4600 3630 0 0 {name=ls15 lab=vss}
-T {bank drains} 4620 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4800 3600 0 0 {name=C32[1:0] model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 4800 3570 0 0 {name=ls22 lab=bank_qp_1,bank_qn_1}
+C {lab_pin.sym} 4800 3630 0 0 {name=ls23 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5000 3600 0 0 {name=C33[1:0] model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 5000 3570 0 0 {name=ls24 lab=bank_qp_2,bank_qn_2}
+C {lab_pin.sym} 5000 3630 0 0 {name=ls25 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5200 3600 0 0 {name=C34[1:0] model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 5200 3570 0 0 {name=ls26 lab=bank_qp_3,bank_qn_3}
+C {lab_pin.sym} 5200 3630 0 0 {name=ls27 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5400 3600 0 0 {name=C35[1:0] model=cparasitic C=2.75f spiceprefix=X}
+C {lab_pin.sym} 5400 3570 0 0 {name=ls28 lab=bank_ip,bank_in}
+C {lab_pin.sym} 5400 3630 0 0 {name=ls29 lab=vss}
+T {bank drains, 0.25 fF of drain wiring a unit, so that the off state keeps the binary weights} 4620 3520 0 0 0.2 0.2 {}

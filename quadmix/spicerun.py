@@ -20,6 +20,10 @@ DECODER = ROOT / "build" / "cosim" / "trim_decoder.vvp"
 class SimulationFailed(RuntimeError):
     """ngspice stopped, or said something that makes its results worthless."""
 
+# Largest time step of every run that reads a 30 MHz phasor: trap at 2.5 ps reads the image
+# within 0.2 dB of a 1.25 ps run, where 5 ps reads it 1.3 dB low at slow.
+IRR_STEP = "2.5p"
+
 
 def given(name):
     value = os.environ.get(f"SIGNOFF_{name}")

@@ -39,10 +39,10 @@ class TrimStep(NamedTuple):
     phase: float  # change of phi, degrees
 
 
-# Each trim's step at mid-scale, nominal devices, typical, as the trimstep bench printed them (run TS-typ).
+# Each trim's step at mid-scale, nominal devices, typical, as the trimstep bench printed them (run TSB-typ).
 # Mismatch moves a step by far less than the half code that rounding already allows.
-GAIN_TRIM_STEP = TrimStep(0.01082, -0.165)
-PHASE_TRIM_STEP = TrimStep(-0.00003, 0.474)
+GAIN_TRIM_STEP = TrimStep(0.01073, -0.162)
+PHASE_TRIM_STEP = TrimStep(-0.00006, 0.145)
 
 
 class TrimChoice(NamedTuple):

@@ -6,6 +6,27 @@ All times are ngspice user CPU seconds on one thread, on the 8-core development 
 
 The analog section that every 5 GHz bench simulates holds 107 MOS, 34 HBT, 106 rppd and 20 rhigh (`make devices`), with the decoder's 28 cells in Icarus through d_cosim. A 150 ns transient at typical, 0 dBm LO and -30 dBm RF, 5 ps maximum step, reltol 1e-4, took 139.6 CPU s (run T150). Device evaluation took 78% of it, so the cost follows the device count. That is one equivalent below.
 
+## Simulator settings
+
+The settings were chosen against converged references on the mix bench with nominal devices, at typical and at slow, on the core of commit c914564. The d_cosim devices force trtol to 1, so `set xtrtol` is the override that applies. A setting holds when gain moves by less than 0.02 dB and image rejection by less than 0.5 dB against the reference. At typical the two 2.5 ps runs agree within 0.04 dB, so they are the reference. At slow they differ by 0.57 dB, and a 1.25 ps trap run (43.31 dB) sits 0.19 dB from the 2.5 ps trap run, which makes trap the converged method there.
+
+| Run | Method, maximum step | typ IRR, gain, CPU s | slow IRR, gain, CPU s |
+|---|---|---|---|
+| ACC-base | gear, 5 ps (the old settings) | 49.10 dB, 3.599 dB, 514 | 39.19 dB, 3.047 dB, 733 |
+| ACC-refgear | gear, 2.5 ps | 45.57 dB, 3.598 dB, 550 | 42.55 dB, 3.056 dB, 704 |
+| ACC-reftrap | trap, 2.5 ps | 45.60 dB, 3.599 dB, 566 | 43.12 dB, 3.058 dB, 696 |
+| ACC-reftrap125 | trap, 1.25 ps | | 43.31 dB, 3.054 dB, 1361 |
+| ACC-gx14 | gear, 5 ps, xtrtol 14 | 45.27 dB, 3.609 dB, 329 | 41.43 dB, 3.065 dB, 382 |
+| ACC-gx7 | gear, 5 ps, xtrtol 7 | | 41.43 dB, 3.065 dB, 493 |
+| ACC-gx14s10 | gear, 10 ps, xtrtol 14 | 42.75 dB, 3.641 dB, 208 | 42.78 dB, 3.089 dB, 237 |
+| ACC-t5 | trap, 5 ps | 45.59 dB, 3.613 dB, 412 | 42.01 dB, 3.071 dB, 469 |
+| ACC-t33 | trap, 3.3 ps | | 42.92 dB, 3.061 dB, 636 |
+| ACC-t25r3 | trap, 2.5 ps, reltol 3e-4 | | 43.01 dB, 3.058 dB, 719 |
+| ACC-g25x14 | gear, 2.5 ps, xtrtol 14 | | 42.55 dB, 3.056 dB, 745 |
+| ACC-tx14 | trap, 5 ps, xtrtol 14 | no result: the transient operating point stopped with the timestep too small in the PTAT core | |
+
+Only the 2.5 ps trap settings hold at both corners (ACC-t33 holds at slow with 0.39 dB, but was not run at typical). They cost 10% more than the old settings at typical and 5% less at slow, so the accuracy fix is free but gives no CPU back. The 10 ps step misreads by 2.8 dB at typical. Every bench that reads a 30 MHz phasor (mix, trim, trimstep, model, settling) runs at 2.5 ps with trap, and the others at 5 ps with trap.
+
 ## Levers tried
 
 | Lever | Comparison | Result |

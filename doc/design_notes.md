@@ -10,7 +10,8 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **Larger LO couplings broke the VCE limit on wake-up.** With 1 pF couplings behind the 20 k and 10 k bias resistors, the follower and quad bases lagged the vcc_sw ramp by time constants of 20 and 10 ns. The Q-side output followers reached 1.84 V of VCE and the I quads 1.66 V at tt, -40 C, 2.625 V in a development deck, although the same couplings gave 0.321 V of LO at fast. The RC-CR now returns to vlo instead of vss, so the Q-side couplings follow the ramp, and the couplings are 0.15 pF into the follower bases (3 ns) and 0.5 pF into the quad bases (5 ns). The largest VCE over that wake-up is now 1.40 V, in the I quads. vlo is a virtual ground for the differential LO, so the return does not move the 90 degrees.
 - **The LO followers still cut off at slow.** The PTAT currents at slow are 0.69 of typical, not the 0.78 of temperature alone, because the PTAT resistor is 10% high at the wcs corner. Each input follower has 1.03 mA there, and the RC-CR draws about 0.75 mA peak while the sink branch draws another 0.26 mA, since the sink's drain capacitance makes R19 an AC path to ground. Its least emitter current is 0.013 mA. The Q-side output followers have 0.48 mA and reach 0.012 mA at phase code 15, 0.059 mA at code 8 and 0.168 mA at code 0, all in a development deck. Larger sink isolation is limited by the sink VDS at fast, and more follower current does not fit the 12 mA supply limit, so both cases stay open in signoff/pending.
 - **The phase step came out smaller than the 3 fF unit promised.** Each LO output follower has about 75 ohm of output impedance, so the bank turns the Q drive by about 0.14 degree per fF, and 3 fF units would give about 0.42 degree a code. The units are 3.6 fF, which gives 0.48 to 0.57 degree a code at typical.
-- **The quads turn the LO amplitude ratio into phase at slow.** At slow the RC-CR gives the Q quads 1.44 times the I quads' LO, and the quads, at 0.24 to 0.38 V of drive, turn that into about -3.4 degrees of I/Q phase at their outputs (-0.8 at typical, -0.2 at fast, run LO-dev1), so the plan's assumption that hard drive makes the quads ignore the ratio does not hold here. This is the corner shift that the trim, which chooses its codes at typical, cannot see: seeds trimmed to 42 to 55 dB at typical read 33.7 to 36.1 dB at slow (runs TR2-typ, TR-slow), and irr_trimmed stands in signoff/pending. Development runs on a copy of the core (not in this design) located the error at the quads by reading the quad outputs beside the IF output, and showed two directions for the next pass: resistor sinks for the LO followers (1.1 k for the input followers, 1.79 k for the output followers), a 725 ohm and 51 fF RC-CR and the bank behind 50 ohm met the three review_lo rows at slow and fast (run LO-dev1); with the I-branch copy of the bank cut from 8 to 7 units the nominal rejection read 37.8, 42.9 and 38.4 dB at slow, typical and fast (run LO-dev2). That pass also raised the LO termination to 270 ohm to reach 0.32 V at the quad bases at fast, which departs from the reviewed 200 ohm and needs the plan's review before it is taken, and it was not run through the trim. The corner shift itself calls for less I/Q amplitude ratio across the RC corners at the quads, which none of these changes gives.
+- **The quads turn the LO amplitude ratio into phase at slow.** The single RC-CR gave the Q quads 1.22, 1.44 and 1.00 times the I quads' LO at typical, slow and fast, and the quads turned that into +0.05, -1.13 and +0.26 degrees of I/Q phase at their outputs (runs Q-typ, Q-slow, Q-fast). Earlier notes quoted -3.4 degrees at slow, from a development copy with other changes (run LO-dev1), and the model bench read -1.46 degrees with the old simulator settings (run MD2-slow). The runs Q-typ to Q-fast, which read the quad outputs of the committed core, hold. The shift of -1.2 degrees from typical to slow is what the trim, which chooses its codes at typical, cannot see: seeds trimmed to 42 to 55 dB at typical read 33.7 to 36.1 dB at slow (runs TR2-typ, TR-slow). A second polyphase stage with quadrature inputs now follows the RC-CR. It has twice the first stage's impedance (1.0 k and 27 fF against 500 ohm and 69 fF) and is staggered against it, with ωRC of 0.89 against 1.13 at typical, so its I/Q amplitude error is the product of both stages' errors. The quad-base Q/I ratio is now 1.004, 0.986 and 0.986, and the quad outputs read +0.69, +0.78 and +0.60 degrees at mid codes (runs LOB-typ, LOB-slow, LOB-fast), so the corner shift is down to 0.1 degree.
+- **The second stage costs more LO than the plan allowed.** The quad bases see 0.236 to 0.242 V peak differential at every corner (runs LOB-typ to LOB-fast), against 0.276 V at typical and 0.308 V at fast with the single RC-CR (runs Q-typ, Q-fast) and the 0.32 V at fast that review_lo_amplitude_fast asks for. An ideal two-stage network loses almost nothing at its centre frequency, because ωR1C1·ωR2C2 is close to 1. The loss comes from the output-follower bases, about 14 fF behind their couplings, which the 1 k stage drives. A nodal solution of the network with these loads puts the best amplitude near 1 k: 0.75 k and 2 k both give less, and a lower first stage would starve the input followers at slow. Couplings of 300 fF instead of 150 fF into the follower bases won 0.2 dB (runs LO1-fast, LO2-fast). The row stays in signoff/pending after three attempts: the 270 ohm termination of run LO-dev1 reached 0.329 V but departs from the reviewed 200 ohm, larger quad couplings broke the VCE limit on wake-up, and the larger follower couplings gave 0.242 V. Gain holds at 3.0 dB or more at every corner with this drive.
 - **Trimmed image rejection missed at slow.** With seed 3 the trim chose codes 8 and 12 and the confirming run at slow read 34.6 dB, while the same codes gave 41.3 dB at typical (run CI-7bd4f97). The trim predicted 55.9 dB for that seed. The code choice stepped both trims together from code 8 to 12 and read the whole change of phase as the phase trim's. The gain tap also moves the load pole, so each gain code turns Q by -0.17 degrees, while the phase trim alone gives 0.63 degrees a code, not the 0.45 degrees that the joint step showed (runs TX-typ). The code choice now steps each trim alone in its own run and predicts every pair of codes from both steps, and the trim-step bench sweeps each trim over its 16 codes with the other at mid-scale.
 - **The trim still leaves about 10 dB that it does not see.** With each trim stepped alone, the confirming runs read 42.7 to 49.0 dB at typical and 38.2 to 42.0 dB at slow, against 51.5 to 59.3 dB predicted from the quad outputs (runs CI-11d3a6e, TR2-slow). A seed whose codes stay at 8 and 8 shows it plainly, with 59.3 dB predicted and 47.6 dB read at typical. The error lies after the quad collectors, where the trim does not measure, and the polyphase filter's own mismatch is the first suspect, which larger filter resistors would cut. That is not run yet. At slow the corner adds its own I/Q error, since the nominal devices read 44.4 dB there with codes 8 and 8. The row is met with 3.2 dB to spare at slow.
 - **The operating point failed at random.** Some runs stopped before their first time point with the timestep too small at the PTAT core's Q2[7]: the confirming trim runs at slow with seeds 1, 2 and 5, and the VCE run at slow, -40 C, 2.375 V (run CI-7bd4f97). Adding one small device in qm_bias moved the failure to the code-choice runs at typical of all five seeds. After the failed Newton start the node list held NaN across the circuit, the core HBTs' thermal nodes included. ngspice's transient operating point, its last fallback, failed from that state, but the same decks converged when it ran alone from zero with the sources on (runs OP-dev). Every simulation now finds its operating point that way, with a 1 us transient at up to 1 ns steps, which costs 12 to 26 CPU seconds a run and gave the same powered-up operating point as a 3 us one to ten digits. pass_source also floated on leakage in power-down, held only by the off M40 and M41, and M50 now holds it at vss there.
@@ -56,8 +57,9 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **The slow wake run timed out.** At slow the wake deck, with the transistor decoder and shifters, had used 33 CPU minutes and was not done when its 40-minute limit ran out (run W2-slow), while typical took 23 and fast 19. The P1dB run at slow then ran past its 60-minute limit in run CI-44e61e9, with other simulations beside it. The cause of the slower stepping at slow has not been found. The LO input followers, which nearly cut off on every cycle there (see Mixer core and filter), are the first suspect. The bench limits are now 120 minutes for wake, P1dB and the trim steps, and 60 to 90 minutes for the others.
 
 - **An operating point found powered down failed at 85 C.** ngspice solves the operating point with the d_cosim outputs at their starting state, and once the decoder first reports it solves again from that solution. Powered down at 85 C, that second solve put NaN into the PTAT core's self-heating nodes and the run stopped (run V0-typ). Every bench that needs a power-down now finds its operating point powered up and asserts pd at 1 ns. The wake bench releases pd at 80 ns, which reads 80.5 ns of wake-up at typical against 84.5 ns from an operating point found powered down (runs W-typ, W0-typ). The 4 ns are charge that has not yet drained in 79 ns of power-down, and the margin to 300 ns is large, so the shorter power-down stands. The pd bench, with the decoder as transistors and no d_cosim, still starts powered down.
-- **Every run starts with the gain-tap lines settling.** Until Icarus first reports, the decoder's outputs read as every tap and phase bit asserted, so all sixteen tap lines start low and rise through their 100 kohm pull-ups with a 17 ns time constant. The Q load reaches its value about 35 ns into each run (run M-typ). With readings over the four IF periods before 135 ns, the first period held that start, and 4 of 5 code-choice runs failed the 0.05 degree agreement (run TR0-typ). The code-choice runs now end at 202 ns, so their four periods start at 68 ns, and the trim-step runs at 169 ns.
-- **Image readings at 200 ns disagreed near 50 dB.** With a seed that the trim brings to about 50 dB, the image output was still decaying at 200 ns, and the two extrapolated readings differed by 0.55 dB (run TR1-typ). The image now plays for 250 ns before the wanted tone. At 250 ns three of five seeds still failed, with readings of 53.8 and 55.2 dB, 49.9 and 50.4 dB, and 56.0 and 54.6 dB (run TR2-typ): at -55 dB the image had moved by 4 uV of a 22 mV output, below the residues of the record. Two readings now also agree when the image, taken against the wanted output, moves by less than 0.5 dB would move an image at the 35 dB limit. Near the limit that is the plain 0.5 dB rule, so a true 33 dB image still decaying from 41 dB fails as before (tests in tests/test_measure.py). The same records then give 55.1, 42.5, 50.4, 48.7 and 54.6 dB.
+- **Every run starts with the gain-tap lines settling.** Until Icarus first reports, the decoder's outputs read as every tap and phase bit asserted, so all sixteen tap lines start low and rise through their 100 kohm pull-ups with a 17 ns time constant. The Q load reaches its value about 35 ns into each run (run M-typ). With readings over the four IF periods before 135 ns, the first period held that start, and 4 of 5 code-choice runs failed the 0.05 degree agreement (run TR0-typ). The code-choice runs and the trim-step runs now end at 201.7 ns, one guard time for every quad-output reading, so their four periods start at 68 ns.
+- **Image readings at 200 ns disagreed near 50 dB.** With a seed that the trim brings to about 50 dB, the image output was still decaying at 200 ns, and the two extrapolated readings differed by 0.55 dB (run TR1-typ). The image now plays for 250 ns before the wanted tone. At 250 ns three of five seeds still failed, with readings of 53.8 and 55.2 dB, 49.9 and 50.4 dB, and 56.0 and 54.6 dB (run TR2-typ): at -55 dB the image had moved by 4 uV of a 22 mV output, below the residues of the record. Two readings now also agree when the image, taken against the wanted output, moves by less than 0.5 dB would move an image at the 35 dB limit. Near the limit that is the plain 0.5 dB rule, so a true 33 dB image still decaying from 41 dB fails as before (tests in tests/test_measure.py). The same records then give 55.1, 42.5, 50.4, 48.7 and 54.6 dB. Two readings that agree can still both be wrong near the limit, as a true 34 dB image read as 36.0 and then 35.6 dB shows. The verdict now takes the worse of the two readings, and it must also hold with the image's last change, as a share of the wanted output, carried on for three more IF periods.
+- **The simulator settings read the image up to 4 dB off.** The d_cosim and bridge devices make ngspice force trtol to 1, and gear at a 5 ps maximum step then read the mix bench's image rejection at 49.1 dB at typical and 39.2 dB at slow, where runs at a 1.25 ps and 2.5 ps maximum step with trap, and at 2.5 ps with gear, read 45.6 dB at typical and 42.6 to 43.3 dB at slow (runs ACC-*, doc/cpu_time.md). `set xtrtol=14` with gear and trap at 5 ps came within 0.3 dB at typical but read 1.9 and 1.3 dB low at slow, and gear stayed 0.8 dB low at slow even at 2.5 ps. Every run that reads a 30 MHz phasor now uses trap with a 2.5 ps maximum step, which reads within 0.2 dB of the 1.25 ps run at slow and costs about what the old settings did. The other benches use trap at 5 ps, which moved gain by less than 0.02 dB.
 
 ## Model
 
