@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, in four rounds:
 ordinary operation, limits and mode changes, and budgets first, then the benches' methods, the
 cost-driven change to open-drain tap drivers and a binary phase bank, and the measurement
-methods again. Every case below was worked through the plan by hand or with ideal-element runs.
+methods again. A fifth round read the first whole converter's netlists, runs and sign-off
+figures, and the changed LO network, and a later run added the power-up case. Every case below was worked through the plan by hand or with ideal-element runs.
 The table keeps the result in our own terms: the failing case, its severity, what the design does
 about it, and the run or test that covers it now. Run names are those of doc/runs.md. A case whose
 figure still misses stands in signoff/pending with the figure.
@@ -76,7 +77,9 @@ figure still misses stands in signoff/pending with the figure.
      - LO output-follower sinks had 0.18 to 0.32 V at slow while the offset bought no VCE.
      - medium
      - vlo = vcc_sw; the output followers are biased through their couplings.
-     - Row review_lo_sink_slow (least sink VDS at least 0.3 V at slow): 0.62 V at slow (CI-6876c51).
+     - The LO followers now sink into rppd, so no sink VDS is left to hold (case 20). Row
+       review_lo_sink_slow was retired with the MOS sinks. It read 0.62 V at slow on the old
+       core (CI-6876c51).
    * - 10
      - Thin-oxide IF follower sinks sat at 1.29 V at fast.
      - medium

@@ -41,7 +41,7 @@ pd -- one level shifter -- qm_bias header and bias lines; pd also clears the dec
 | trim_decoder | SystemVerilog | one-hot gain select and phase bits, cleared in power-down |
 | qm_analog, quadmix | SPICE | the levels above the leaf cells |
 
-The signal benches simulate the analog section as transistors, 107 MOS, 34 HBT, 106 rppd and 20 rhigh (`make devices`), with the decoder's gate-level netlist in Icarus through ngspice's d_cosim.
+The signal benches simulate the analog section as transistors, 101 MOS, 34 HBT, 114 rppd and 30 rhigh (`make devices`), with the decoder's gate-level netlist in Icarus through ngspice's d_cosim.
 
 ## Results
 

@@ -84,3 +84,10 @@ These runs were made on the first cut, before the tap drivers, the single pd shi
 | V3-slow | `signoff sim signoff/quadmix.toml vce --corner slow --at vdd=2.375 --at temp=-40` | 11d3a6e | largest VCE 1.34 V on the LO output follower Q15[1]; smallest quad VCE 0.66 V |
 | W3-slow | `signoff sim signoff/quadmix.toml wake --corner slow --samples 0` | 11d3a6e | wake-up 102.3 ns, 3285 CPU s with up to eight other simulations beside it |
 | TS2-typ | `signoff sim signoff/quadmix.toml trimstep --corner typ`, stopped by hand after 18 of its 31 runs, for lack of time; the steps computed from those runs' waveforms with quadmix.trim | 11d3a6e | gain trim codes 0 to 8: steps 1.244% falling to 1.098%, each with -0.162 deg; phase trim codes 0 to 9: steps 0.47 to 0.74 deg, rising towards mid-scale, with under 0.06% of gain; half-step IRR 45.9 dB from the worst steps found (gain 0 to 1, phase 8 to 9) |
+| ACC-base, ACC-refgear, ACC-reftrap, ACC-reftrap125, ACC-gx14, ACC-gx7, ACC-gx14s10, ACC-t5, ACC-t33, ACC-t25r3, ACC-g25x14, ACC-tx14 | `signoff sim` of copies of signoff/quadmix.toml and benches/mix.sp that differ only in the method, `set xtrtol`, reltol and the maximum step (doc/cpu_time.md), mix at typ and slow, `--samples 0` | c914564 | image rejection, gain and CPU time in doc/cpu_time.md, Simulator settings |
+| Q-typ, Q-slow, Q-fast | `signoff sim` of mix at typ, slow and fast, `--samples 0`, with the mix deck and post of 9c7eee1 (quad outputs saved) on the core of c914564, gear at 5 ps with `set xtrtol=14` | c914564 | quad-base Q/I LO ratio 1.217, 1.437 and 1.003; quad-output I/Q phase +0.05, -1.13 and +0.26 degrees, gain ratio 1.0124, 1.0079 and 1.0064; quad-base LO 0.276, 0.237 and 0.308 V; IRR 45.3, 41.4 and 43.3 dB |
+| LO1-typ, LO1-slow, LO1-fast, LO2-fast | `signoff sim` of a 60 ns LO-only copy of the mix deck (not committed) reading the quad-base LO, at typ, slow and fast, `--samples 0`, gear at 5 ps with `set xtrtol=14` | 9c7eee1 with 150 fF follower couplings (LO1), 300 fF (LO2) | quad-base LO 0.236, 0.235 and 0.239 V (LO1), 0.245 V at fast (LO2); Q/I ratio 1.002, 0.985 and 0.985 |
+| LOB-typ, LOB-slow, LOB-fast | `signoff sim signoff/quadmix.toml mix --corner typ` (then slow, fast) `--samples 0` without the review rows, gear at 5 ps with `set xtrtol=14` | 9c7eee1 | gain 3.49, 3.05 and 3.83 dB; IRR 41.2, 40.5 and 40.9 dB; supply 11.54 mA at typ; quad-base LO 0.242, 0.238 and 0.242 V; Q/I ratio 1.004, 0.986 and 0.986; quad-output phase +0.69, +0.78 and +0.60 degrees; least input-follower share 0.358, 0.217 and 0.474; least output-follower share 0.587, 0.480 and 0.681 |
+| TSB-typ | `signoff sim signoff/quadmix.toml trimstep --corner typ --samples 0`, gear at 5 ps with `set xtrtol=14` | 9c7eee1 | gain trim +1.073% and -0.162 degrees a code, phase trim -0.006% and +0.145 degrees a code at mid-scale; half-step IRR 46.9 dB; phase shares of the joint steps 1.17, 1.92, 1.12, 3.01, 1.08, 1.84, 1.04, 4.44, 1.00, 1.77, 0.96, 2.87, 0.93, 1.70, 0.89; 2686 CPU s |
+| TO-typ, TO-fault | `signoff sim signoff/quadmix.toml taporder --corner typ --samples 0`, on the design and on a copy with tests/faults/taporder_label_swap.patch applied | 572143c | 0 failures (closed switches at 0.979 of their swing or more, open ones at 0.0008 or less); 32 failures with the patch; 50 to 76 CPU s |
+| PPF-typ, PPF-nom, PPF-1pct, PPF-fault | `signoff sim signoff/quadmix.toml ppf --corner typ --samples 5` (PPF-typ), `--samples 0` at typ, slow and fast (PPF-nom); one R1 1% long (PPF-1pct); with tests/faults/ppf_stage2_width.patch (PPF-fault) | 4dd75b1 | seeds 1 to 5: 62.8, 62.1, 64.7, 58.9 and 60.5 dB, the mismatch alone 68.4 to 85.3 dB, 10 CPU s; nominal 60.4, 54.5 and 55.9 dB; 62.2 dB for the mismatch alone with one R1 1% long; 32.8 dB with the fault |
