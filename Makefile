@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/trim_decoder.spice bu
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON := python3
 
-.PHONY: all netlists model devices sim settling test logic flow check clean
+.PHONY: all netlists model devices sim settling crossings test logic flow check clean
 
 all: netlists model
 
@@ -85,6 +85,12 @@ settling: netlists
 	signoff sim signoff/quadmix.toml settling --corner typ --samples 0 --out build/signoff/settling_typ
 	signoff sim signoff/quadmix.toml settling --corner slow --samples 0 --out build/signoff/settling_slow
 	$(PYTHON) tools/settling_plot.py doc/settling.png
+
+# CROSSINGS AND SUPPLY RAMPS
+# Not part of check: each block's shortest bench at three process crossings and the supply-ramp
+# VCE runs, for doc/crossings.md. About 2 CPU-hours, never more than two ngspice at a time.
+crossings: netlists model
+	$(PYTHON) tools/crossings.py
 
 check: netlists model devices test logic
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
