@@ -60,10 +60,15 @@ def write_config():
     """A configuration beside the build that adds the crossings, the level-shifter deck and the ramp bench."""
     FOLDER.mkdir(parents=True, exist_ok=True)
 
-    # The level-shifter deck sets its own typical models; signoff drops them and supplies the corner's.
-    deck = (ROOT / "benches" / "lshift.sp").read_text()
+    # The level-shifter deck sets typical models, temperature and supplies of its own, which
+    # signoff refuses, so the copy leaves them to the corner's header.
+    lines = (ROOT / "benches" / "lshift.sp").read_text().splitlines()
+    own = [line for line in lines if line.startswith((".lib ", ".temp ", ".param vdd="))]
+    if len(own) != 5:
+        raise SystemExit(f"benches/lshift.sp: expected three .lib, one .temp and one .param vdd= line, found {own}")
+    deck = "\n".join(line for line in lines if line not in own)
     deck = deck.replace(".include ../build/netlist/qm_lshift.spice", ".include ../netlist/qm_lshift.spice")
-    (FOLDER / "lshift.sp").write_text(deck)
+    (FOLDER / "lshift.sp").write_text(deck + "\n")
 
     parts = ['include = "signoff/quadmix.toml"'] + [corner(name, values) for name, values in CROSSINGS.items()]
     CONFIG.write_text("\n\n".join(parts) + "\n" + LSHIFT + RAMP)
