@@ -99,6 +99,9 @@ def main():
         return 0
 
     chosen = arguments.only or [*BENCHES, "ramp"]
+    unknown = sorted(set(chosen) - {*BENCHES, "ramp"})
+    if unknown:
+        parser.error(f"no such bench: {', '.join(unknown)}")
     failures = 0
     for bench, extra in BENCHES.items():
         if bench in chosen:
@@ -108,7 +111,8 @@ def main():
     if "ramp" in chosen:
         for name, extra in RAMPS.items():
             failures += simulate("ramp", name, extra, FOLDER / "runs" / f"ramp-{name}") != 0
-    print(f"{failures} runs failed")
+    # A run that misses a row exits 1 as well, and is counted here
+    print(f"{failures} runs failed or missed a row")
     return 1 if failures else 0
 
 
