@@ -37,7 +37,7 @@ The limit is the row that holds the figure at the locked corners, whichever corn
 | Image rejection, codes 8 and 8 | at least 35 dB (function) | 40.3 dB | 40.7 dB | 39.4 dB |
 | Supply current | at most 12 mA (icc) | 10.46 mA | 11.35 mA | 11.62 mA |
 | Quad-base LO, peak differential | at least 0.32 V (review_lo_amplitude_fast) | **0.237 V** | **0.237 V** | **0.234 V** |
-| I/Q error at the quad outputs | no row | 1.0038, 0.66 degrees | 1.0023, 0.71 degrees | 1.0015, 0.84 degrees |
+| I/Q gain ratio and phase at the quad outputs | no row | 1.0038, 0.66 degrees | 1.0023, 0.71 degrees | 1.0015, 0.84 degrees |
 | Selected gain-tap line | no row | 0.067 V | 0.059 V | 0.059 V |
 
 Every block worked at every point. Two figures need a note:
