@@ -146,3 +146,87 @@ figure still misses stands in signoff/pending with the figure.
      - medium
      - One 150 ns equivalent was timed on the real netlist first, then every bench.
      - doc/cpu_time.md: 139.6 CPU s for one equivalent (T150); 406 CPU-minutes for the whole sign-off (CI-6876c51), over the 180 that a 2-core machine needs.
+   * - 19
+     - The single RC-CR's Q/I ratio is ωRC, 1.44 at slow, and the quads turned it into I/Q
+       phase: -1.13 degrees at slow against +0.05 at typical (runs Q-typ, Q-slow), where the
+       trim, which chooses its codes at typical, cannot see it.
+     - high
+     - A second, quadrature-input polyphase stage follows the RC-CR at twice its impedance,
+       staggered (ωRC 1.13 and 0.89 at typical). The mix bench prints the quad-base Q/I ratio
+       and the quad-output I/Q phase at every corner.
+     - Q/I 1.008, 0.993 and 0.987 and phase -0.45, -0.63 and -0.33 degrees at typical, slow
+       and fast at mid codes (LOC-typ, LOC-slow, LOC-fast). Row irr_trimmed: TRIMSLOW.
+   * - 20
+     - With resistor sinks a follower carries its own signal current, and a 1.1 k input sink
+       kept 14% of its bias at slow.
+     - high
+     - Input sinks of 1.0 k (1.66 mA at typical) and output sinks of 2.0 k (0.69 mA), the
+       200 ohm termination kept, couplings of 300 fF into the output followers.
+     - Row review_lo_input_slow: 0.219 at slow (LOC-slow). Row icc: 11.54 mA (LOC-typ). Row
+       review_lo_amplitude_fast: 0.243 V at fast (LOC-fast), missed and listed in
+       signoff/pending after three attempts (doc/design_notes.md).
+   * - 21
+     - The phase step came from the output follower's output impedance, which grows as the
+       follower starves, so the Q followers kept 2.6% of their bias at code 15 at slow.
+     - high
+     - The bank and its I copy sit behind 50 ohm of rppd, with 2.4 fF units and 100 k rhigh
+       leaks on the switch drains. The I copy has 11 units, which moves the mid-code phase
+       from +0.7 to -0.45 degrees.
+     - Row review_lo_output_slow: 0.454, 0.453 and 0.419 at phase codes 0, 8 and 15 at slow
+       (FOL-slow, LOC-slow). The bank's bits are not binary: each leak's own capacitance
+       takes about half a unit from every bit, so bit 0 gives 0.145 degrees and the bank
+       3.69 degrees over 15 codes (TSB-typ). Row trim_typed_steps misses for that reason.
+   * - 22
+     - The trim measures at the quad outputs and cannot see the IF filter's own mismatch.
+     - high
+     - The filter is checked alone, with exact four-phase drive, 5 seeds.
+     - Row review_ppf_matching: 58.9 dB on the worst seed at typical (PPF-typ). The mismatch
+       alone gives 68 to 85 dB, so the filter's sizes stay. Its nominal residue, 60.4 dB at
+       typical and 54.5 dB at slow (PPF-nom), is what limits the trimmed figure near 55 dB.
+       The agreement of the predicted and confirmed IRR at typical has not been shown yet,
+       because no trim run at typical was made on this core outside the sign-off.
+   * - 23
+     - Typed trim steps are not tied to the circuit.
+     - medium
+     - The trim-step bench prints how many codes the typed steps misplace over the whole
+       range, and row trim_typed_steps holds it under half a code.
+     - typed_step_code_error and its tests in tests/test_trim.py. Row trim_typed_steps:
+       TYPEDERR codes (TSC-typ), missed and listed in signoff/pending.
+   * - 24
+     - Two phase bits swapped passed the half-step row.
+     - high
+     - Rows gain_monotonic and phase_monotonic count reversals of each trim's steps; the
+       taporder bench steps every code through the decoder and tap drivers and reads each
+       switch's gate.
+     - Rows gain_monotonic and phase_monotonic: REVERSALS (TSC-typ). Row review_code_order: 0
+       failures (TO-typ); the planted fault taporder_label_swap gives 32 (TO-fault). A fault
+       that swaps two bank capacitors' switches is not planted: only the trim-step bench
+       could catch it, at about 45 CPU-minutes a run, over the 10 that a planted case may
+       cost.
+   * - 25
+     - A true 34 dB image read as 36.0 and then 35.6 dB agreed under a 0.5 dB rule.
+     - high
+     - The verdict takes the worse of the two readings and must also hold with the last
+       change carried on for three more IF periods.
+     - test_irr_agreed_creeping_towards_the_limit and test_irr_agreed_reports_the_worse_reading
+       in tests/test_measure.py.
+   * - 26
+     - The sign-off took 406 CPU-minutes, and the plan's records alone need about 330.
+     - medium
+     - Levers are timed against a converged reference, and each bench's CPU time recorded.
+     - doc/cpu_time.md. No lever that holds the accuracy saves CPU: the 2.5 ps trap settings
+       cost about what the old ones did, and the MOS sinks' removal takes 6 of 107 MOS.
+       The goal of 300 CPU-minutes is not met.
+   * - 27
+     - The old settings read the image 3.5 dB high at typical and 4.1 dB low at slow.
+     - high
+     - Trap with a 2.5 ps maximum step for every run that reads a 30 MHz phasor, trap at 5 ps
+       for the others.
+     - Runs ACC-* in doc/cpu_time.md: within 0.04 dB of the 2.5 ps gear run at typical and
+       0.19 dB of the 1.25 ps trap run at slow.
+   * - 28
+     - In a supply ramp with pd low the RF pair's VCE follows vcc until the PTAT core starts.
+     - medium
+     - The pin table requires pd high from power-up until vcc is within its range.
+     - doc/crossings.md: 1.60 V at typical and 1.83 V at slow, 2.625 V, -40 C in a 1 us ramp
+       with pd low, 0.19 and 0.21 V with pd held high (RA-typ, RA-slow).

@@ -39,10 +39,12 @@ class TrimStep(NamedTuple):
     phase: float  # change of phi, degrees
 
 
-# Each trim's step at mid-scale, nominal devices, typical, as the trimstep bench printed them (run TSB-typ).
-# Mismatch moves a step by far less than the half code that rounding already allows.
+# Gain step at mid-scale, nominal devices, typical, as the trimstep bench printed it (run TSB-typ).
+# The phase bank's bits are not binary (bit 0 is about half as strong as the others' share), so
+# its step is the mean over the whole range, 3.69 degrees in 15 codes, and not the mid-scale
+# step of 0.145 degree, which would push the code choice to the end of the range.
 GAIN_TRIM_STEP = TrimStep(0.01073, -0.162)
-PHASE_TRIM_STEP = TrimStep(-0.00006, 0.145)
+PHASE_TRIM_STEP = TrimStep(-0.00006, 0.246)
 
 
 class TrimChoice(NamedTuple):

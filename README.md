@@ -24,7 +24,7 @@ pd -- one level shifter -- qm_bias header and bias lines; pd also clears the dec
 | rf_p, rf_n | in | RF, 100 ohm differential, AC-coupled |
 | lo_p, lo_n | in | LO, 0 dBm available from 100 ohm, AC-coupled |
 | if_p, if_n | out | IF, into 1 kohm differential and 1 pF per pin |
-| pd | in | 1 powers down. While pd is low, the level shifter's pull-up draws about 2.4 uA from vcc |
+| pd | in | 1 powers down. pd must be held high from power-up until vcc is within its range, because with pd low the RF pair's VCE follows vcc until the PTAT core starts (doc/crossings.md). While pd is low, the level shifter's pull-up draws about 2.4 uA from vcc |
 | gtrim[3:0] | in | gain trim, mid-scale 8 |
 | ptrim[3:0] | in | phase trim, mid-scale 8 |
 
@@ -45,30 +45,30 @@ The signal benches simulate the analog section as transistors, 101 MOS, 34 HBT, 
 
 ## Results
 
-Figures from the schematic (transistors with estimated wire loads), nominal devices, codes 8 and 8, unless the row says otherwise. Every figure comes from the sign-off run CI-6876c51 (doc/runs.md), a clean clone's `.ci/run`, unless the row names another run. A figure in bold misses its limit and stands in signoff/pending.
+Figures from the schematic (transistors with estimated wire loads), nominal devices, codes 8 and 8, unless the row says otherwise. Each figure names its run in doc/runs.md. The core changed after the sign-off run CI-6876c51 (a second LO polyphase stage, resistor follower sinks, the phase bank behind 50 ohm, new simulator settings), and the figures of that run are kept below only for the blocks that the change leaves alone, marked as such. A figure in bold misses its limit and stands in signoff/pending.
 
 | Figure | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| Conversion gain, RF pins to IF | at least 0 dB | 3.60 dB | 3.05 dB | 4.02 dB |
-| Image rejection, codes 8 and 8 | at least 35 dB | 49.1 dB | 39.2 dB | 43.4 dB |
-| Image rejection before trim, worst of 5 seeds | at least 25 dB | 37.5 dB | | |
-| Image rejection after trim, worst of 5 seeds, codes chosen at typical | at least 35 dB | 42.5 dB | **33.7 dB** | 41.0 dB |
-| Trim range, least code margin of 5 seeds | at least 1 code | 5 codes | | |
-| Half a gain and half a phase step, worst adjacent pair | at least 45 dB | 47.2 dB (steps 1.18% and 0.55 degrees, both trims monotonic) | | |
-| Input P1dB, available power | at least -15 dBm | -7.4 dBm | -11.1 dBm | -4.9 dBm |
-| IIP3, 5.200 and 5.205 GHz (stretch) | at least -8 dBm | +3.1 dBm | | |
-| Supply current, vcc and vddd | at most 12 mA | 11.16 mA | | |
-| Power-down current, vcc and vddd | at most 2 uA at fast | | | 0.17 uA |
-| Wake-up to IF within 1 dB of final | at most 300 ns | 81.5 ns | 97.5 ns | 73.5 ns |
-| LO-RF isolation, nominal devices (stretch) | at least 40 dB | 165 dB | | |
-| Largest HBT VCE, 2.375 and 2.625 V, -40 and 85 C | at most 1.5 V | 1.37 V | 1.37 V | 1.37 V |
-| PTAT start-up, within 5% | at most 300 ns | 14.1 ns | 22.2 ns | 7.9 ns |
-| Model conversion gain against the transistors | at most 1 dB | 0.009 dB | 0.019 dB | 0.008 dB (runs MD2-typ, MD2-slow, MD2-fast) |
-| Decoder testbench, RTL and gates | no failure | 0 of 1026 | | |
-| Decoder flow: slack at its slow and fast corners, routing violations | at least 0 ns, none | 4.88 ns and 5.56 ns, 0 violations | | |
-| vrf loop phase margin (own row) | at least 45 degrees | 150.6 degrees | 117.9 degrees | 106.1 degrees |
+| Conversion gain, RF pins to IF | at least 0 dB | 3.48 dB | 3.04 dB | 3.82 dB (LOC runs) |
+| Image rejection, codes 8 and 8 | at least 35 dB | 56.0 dB | 49.3 dB | 48.9 dB (LOC runs) |
+| Quad-output I/Q phase, codes 8 and 8 | | -0.45 degrees | -0.63 degrees | -0.33 degrees (LOC runs) |
+| Quad-base Q/I LO ratio | | 1.008 | 0.993 | 0.987 (LOC runs) |
+| Image rejection after trim, worst of 5 seeds, codes chosen at typical | at least 35 dB | | TRIMSLOWREADME | |
+| Half a gain and half a phase step, worst adjacent pair | at least 45 dB | HALFSTEP | | |
+| Supply current, vcc and vddd | at most 12 mA | 11.54 mA (LOC-typ) | | |
+| Image-sequence rejection of the IF filter alone, worst of 5 seeds | at least 48 dB | 58.9 dB (PPF-typ) | | |
+| Code order through the decoder and tap drivers | no failure | 0 (TO-typ) | | |
+| Input P1dB, available power | at least -15 dBm | -7.4 dBm | -11.1 dBm | -4.9 dBm (CI-6876c51, old core) |
+| IIP3, 5.200 and 5.205 GHz (stretch) | at least -8 dBm | +3.1 dBm (CI-6876c51, old core) | | |
+| Power-down current, vcc and vddd | at most 2 uA at fast | | | 0.17 uA (CI-6876c51) |
+| Wake-up to IF within 1 dB of final | at most 300 ns | 81.5 ns | 97.5 ns | 73.5 ns (CI-6876c51, old core) |
+| Largest HBT VCE, 2.375 and 2.625 V, -40 and 85 C | at most 1.5 V | 1.37 V | 1.37 V | 1.37 V (CI-6876c51, old core) |
+| PTAT start-up, within 5% | at most 300 ns | 14.1 ns | 22.2 ns | 7.9 ns (CI-6876c51) |
+| Decoder testbench, RTL and gates | no failure | 0 of 1026 (CI-6876c51) | | |
+| Decoder flow: slack at its slow and fast corners, routing violations | at least 0 ns, none | 4.88 ns and 5.56 ns, 0 violations (CI-6876c51) | | |
+| vrf loop phase margin | at least 45 degrees | 150.6 degrees | 117.9 degrees | 106.1 degrees (CI-6876c51) |
 
-The design review's coverage rows (signoff/quadmix.toml) read as follows. The smallest quad VCE is 0.49 V at slow, 85 C (at least 0.4 V). With gain code 15 at fast the gain is 4.35 dB and the input P1dB -4.9 dBm. At slow the LO input followers' least emitter current is **1.5%** of their mean, and the Q output followers' is 34%, **12%** and **2.6%** at phase codes 0, 8 and 15 (at least 20%), while the LO output-follower sinks keep 0.62 V. The quad-base LO is **0.308 V** peak differential at fast (at least 0.32 V). The failing LO rows, the trim at slow, and the layout, its configuration and fault, and the datasheet, which are not built yet, are on signoff/pending with their reasons. LO-RF isolation with nominal devices only shows that the two sides cancel, and mismatch sets the real figure: the five seeds at typical read 87 to 110 dB.
+At slow the LO input followers' least emitter current is 0.219 of their mean (LOC-slow), and the Q output followers' 0.454, 0.453 and 0.419 at phase codes 0, 8 and 15 (FOL-slow), against at least 0.2. The quad-base LO is **0.243 V** peak differential at fast (at least 0.32 V), because the second polyphase stage costs more drive than the plan allowed (doc/design_notes.md). The crossings and the supply ramps are in doc/crossings.md. The missed rows, and the layout, its configuration and fault and the datasheet, which are not built yet, are on signoff/pending with their reasons.
 
 ## Tools
 

@@ -12,8 +12,10 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **The phase step came out smaller than the 3 fF unit promised.** Each LO output follower has about 75 ohm of output impedance, so the bank turns the Q drive by about 0.14 degree per fF, and 3 fF units would give about 0.42 degree a code. The units are 3.6 fF, which gives 0.48 to 0.57 degree a code at typical.
 - **The quads turn the LO amplitude ratio into phase at slow.** The single RC-CR gave the Q quads 1.22, 1.44 and 1.00 times the I quads' LO at typical, slow and fast, and the quads turned that into +0.05, -1.13 and +0.26 degrees of I/Q phase at their outputs (runs Q-typ, Q-slow, Q-fast). Earlier notes quoted -3.4 degrees at slow, from a development copy with other changes (run LO-dev1), and the model bench read -1.46 degrees with the old simulator settings (run MD2-slow). The runs Q-typ to Q-fast, which read the quad outputs of the committed core, hold. The shift of -1.2 degrees from typical to slow is what the trim, which chooses its codes at typical, cannot see: seeds trimmed to 42 to 55 dB at typical read 33.7 to 36.1 dB at slow (runs TR2-typ, TR-slow). A second polyphase stage with quadrature inputs now follows the RC-CR. It has twice the first stage's impedance (1.0 k and 27 fF against 500 ohm and 69 fF) and is staggered against it, with ωRC of 0.89 against 1.13 at typical, so its I/Q amplitude error is the product of both stages' errors. The quad-base Q/I ratio is now 1.004, 0.986 and 0.986, and the quad outputs read +0.69, +0.78 and +0.60 degrees at mid codes (runs LOB-typ, LOB-slow, LOB-fast), so the corner shift is down to 0.1 degree.
 - **The second stage costs more LO than the plan allowed.** The quad bases see 0.236 to 0.242 V peak differential at every corner (runs LOB-typ to LOB-fast), against 0.276 V at typical and 0.308 V at fast with the single RC-CR (runs Q-typ, Q-fast) and the 0.32 V at fast that review_lo_amplitude_fast asks for. An ideal two-stage network loses almost nothing at its centre frequency, because ωR1C1·ωR2C2 is close to 1. The loss comes from the output-follower bases, about 14 fF behind their couplings, which the 1 k stage drives. A nodal solution of the network with these loads puts the best amplitude near 1 k: 0.75 k and 2 k both give less, and a lower first stage would starve the input followers at slow. Couplings of 300 fF instead of 150 fF into the follower bases won 0.2 dB (runs LO1-fast, LO2-fast). The row stays in signoff/pending after three attempts: the 270 ohm termination of run LO-dev1 reached 0.329 V but departs from the reviewed 200 ohm, larger quad couplings broke the VCE limit on wake-up, and the larger follower couplings gave 0.242 V. Gain holds at 3.0 dB or more at every corner with this drive.
+- **The phase bank's bits are not binary.** The bank now sits behind 50 ohm with 2.4 fF units, and 100 k rhigh leaks hold the off drains at ground so that a wake cannot leave them floating near 1.4 V over thin oxide. Each leak brings about 3 fF of its own to its drain, the same for every bit, and an off bit keeps a share of its capacitance that is largest for bit 0. The steps of the joint sweep give bit weights of 1, 2.9, 6.9 and 15.3 times bit 0 (run TSB-typ), so bit 0 moves the phase by 0.145 degrees while the whole range is 3.69 degrees in 15 codes. A trim that took the mid-scale step of 0.145 degrees chose phase code 15 for a seed that needed 0.8 degrees. The typed phase step is now the mean over the range, and row trim_typed_steps stands in signoff/pending. The fix for the next pass is a leak whose capacitance is small against a unit, or the same off share for every bit. The I copy has 11 units, which moves the mid-code phase from +0.69 to -0.45 degrees (runs LOB-typ, LOC-typ). 10 units would centre it better, and were not run.
 - **Trimmed image rejection missed at slow.** With seed 3 the trim chose codes 8 and 12 and the confirming run at slow read 34.6 dB, while the same codes gave 41.3 dB at typical (run CI-7bd4f97). The trim predicted 55.9 dB for that seed. The code choice stepped both trims together from code 8 to 12 and read the whole change of phase as the phase trim's. The gain tap also moves the load pole, so each gain code turns Q by -0.17 degrees, while the phase trim alone gives 0.63 degrees a code, not the 0.45 degrees that the joint step showed (runs TX-typ). The code choice now steps each trim alone in its own run and predicts every pair of codes from both steps, and the trim-step bench sweeps each trim over its 16 codes with the other at mid-scale.
 - **The trim still leaves about 10 dB that it does not see.** With each trim stepped alone, the confirming runs read 42.7 to 49.0 dB at typical and 38.2 to 42.0 dB at slow, against 51.5 to 59.3 dB predicted from the quad outputs (runs CI-11d3a6e, TR2-slow). A seed whose codes stay at 8 and 8 shows it plainly, with 59.3 dB predicted and 47.6 dB read at typical. The error lies after the quad collectors, where the trim does not measure, and the polyphase filter's own mismatch is the first suspect, which larger filter resistors would cut. That is not run yet. At slow the corner adds its own I/Q error, since the nominal devices read 44.4 dB there with codes 8 and 8. The row is met with 3.2 dB to spare at slow.
+- **The filter's own mismatch is not the missing 10 dB.** Driven alone with an exact four-phase source through 750 ohm and loaded by qm_ifbuf and the next stage, the filter reads 58.9 to 64.7 dB of image-sequence rejection over 5 seeds at typical (run PPF-typ), and 68 to 85 dB from its mismatch alone. Four times the resistor area moved the worst seed by 1 dB and cost 0.21 dB of gain, so the sizes stay. What sets the figure is the filter's nominal residue at 30 MHz, 60.4, 54.5 and 55.9 dB at typical, slow and fast (run PPF-nom). The trim predicts from the quad outputs as if the filter were ideal, so that residue can take about 6 dB off a 59 dB prediction at typical, and more at slow. The ppf bench takes a Newton operating point for its AC sweeps and checks it against the transient one, because an AC run after the transient operating point misreads the IF followers by 0.25 dB.
 - **The operating point failed at random.** Some runs stopped before their first time point with the timestep too small at the PTAT core's Q2[7]: the confirming trim runs at slow with seeds 1, 2 and 5, and the VCE run at slow, -40 C, 2.375 V (run CI-7bd4f97). Adding one small device in qm_bias moved the failure to the code-choice runs at typical of all five seeds. After the failed Newton start the node list held NaN across the circuit, the core HBTs' thermal nodes included. ngspice's transient operating point, its last fallback, failed from that state, but the same decks converged when it ran alone from zero with the sources on (runs OP-dev). Every simulation now finds its operating point that way, with a 1 us transient at up to 1 ns steps, which costs 12 to 26 CPU seconds a run and gave the same powered-up operating point as a 3 us one to ten digits. pass_source also floated on leakage in power-down, held only by the off M40 and M41, and M50 now holds it at vss there.
 
 ## Bias

@@ -91,3 +91,5 @@ These runs were made on the first cut, before the tap drivers, the single pd shi
 | TSB-typ | `signoff sim signoff/quadmix.toml trimstep --corner typ --samples 0`, gear at 5 ps with `set xtrtol=14` | 9c7eee1 | gain trim +1.073% and -0.162 degrees a code, phase trim -0.006% and +0.145 degrees a code at mid-scale; half-step IRR 46.9 dB; phase shares of the joint steps 1.17, 1.92, 1.12, 3.01, 1.08, 1.84, 1.04, 4.44, 1.00, 1.77, 0.96, 2.87, 0.93, 1.70, 0.89; 2686 CPU s |
 | TO-typ, TO-fault | `signoff sim signoff/quadmix.toml taporder --corner typ --samples 0`, on the design and on a copy with tests/faults/taporder_label_swap.patch applied | 572143c | 0 failures (closed switches at 0.979 of their swing or more, open ones at 0.0008 or less); 32 failures with the patch; 50 to 76 CPU s |
 | PPF-typ, PPF-nom, PPF-1pct, PPF-fault | `signoff sim signoff/quadmix.toml ppf --corner typ --samples 5` (PPF-typ), `--samples 0` at typ, slow and fast (PPF-nom); one R1 1% long (PPF-1pct); with tests/faults/ppf_stage2_width.patch (PPF-fault) | 4dd75b1 | seeds 1 to 5: 62.8, 62.1, 64.7, 58.9 and 60.5 dB, the mismatch alone 68.4 to 85.3 dB, 10 CPU s; nominal 60.4, 54.5 and 55.9 dB; 62.2 dB for the mismatch alone with one R1 1% long; 32.8 dB with the fault |
+| LOC-typ, LOC-slow, LOC-fast | `signoff sim signoff/quadmix.toml mix --corner typ` (then slow, fast) `--samples 0` without the review rows | 587ab33 | gain 3.48, 3.04 and 3.82 dB; IRR 56.0, 49.3 and 48.9 dB; supply 11.54 mA at typ; quad-base LO 0.242, 0.239 and 0.243 V; Q/I ratio 1.008, 0.993 and 0.987; quad-output phase -0.45, -0.63 and -0.33 degrees, gain ratio 1.0036, 1.0011 and 1.0044; least input-follower share 0.360, 0.219 and 0.476; least output-follower share 0.578, 0.453 and 0.672; 703 CPU s at typ |
+| FOL-slow | `signoff sim signoff/quadmix.toml follower --corner slow --samples 0 --at pcode=0,15` | 587ab33 | least output-follower share 0.454 at code 0 and 0.419 at code 15, input followers 0.219 |
