@@ -65,15 +65,11 @@ def ramp_deck(header, ramp, pd, control):
 
 def main():
     from quadmix.bench import report
-    from quadmix.netlist import hbt_probes, subcircuits
-    from quadmix.spicerun import ANALOG, TOP, SimulationFailed, given, run
+    from quadmix.spicerun import SimulationFailed, circuit_hbts, given, run
 
     folder = Path(given("DIR"))
     header = Path(given("HEADER")).read_text()
-    netlist = subcircuits(Path(given("NETLIST")).read_text()) | subcircuits(TOP.read_text()) | subcircuits(ANALOG.read_text())
-    probes = hbt_probes(netlist)
-    if not probes:
-        raise SystemExit("no npn13G2 found in the cells")
+    probes = circuit_hbts()
     devices = sorted(probes)
 
     # VCE FOR EACH DEVICE

@@ -7,8 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from quadmix.bench import report
 from quadmix.measure import lowest, read_waves, worst
-from quadmix.netlist import hbt_probes, subcircuits
-from quadmix.spicerun import ANALOG, TOP, deck, given, run
+from quadmix.spicerun import circuit_hbts, deck, given, run
 
 ASSERT = 1e-9  # the operating point is found powered up, see benches/wake.py
 RELEASE = 60e-9
@@ -31,10 +30,7 @@ RUNS = {8: END, 15: REASSERT}
 
 folder = Path(given("DIR"))
 header = Path(given("HEADER")).read_text()
-netlist = subcircuits(Path(given("NETLIST")).read_text()) | subcircuits(TOP.read_text()) | subcircuits(ANALOG.read_text())
-probes = hbt_probes(netlist)
-if not probes:
-    raise SystemExit("no npn13G2 found in the cells")
+probes = circuit_hbts()
 vectors = sorted({f"v({node})" for pair in probes.values() for node in pair if node != "0"})
 
 

@@ -78,3 +78,14 @@ def rf_tone(frequency_parameter="frf", amplitude_parameter="rfamp"):
         "rrfp rf_source_p rf_p 50",
         "rrfn rf_source_n rf_n 50",
     ])
+
+
+def circuit_hbts():
+    """Collector and emitter nodes of every npn13G2 in the cells and the levels above them."""
+    from quadmix.netlist import hbt_probes, subcircuits
+
+    netlist = subcircuits(Path(given("NETLIST")).read_text()) | subcircuits(TOP.read_text()) | subcircuits(ANALOG.read_text())
+    probes = hbt_probes(netlist)
+    if not probes:
+        raise SystemExit("no npn13G2 found in the cells")
+    return probes
