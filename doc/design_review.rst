@@ -155,7 +155,7 @@ figure still misses stands in signoff/pending with the figure.
        staggered (ωRC 1.13 and 0.89 at typical). The mix bench prints the quad-base Q/I ratio
        and the quad-output I/Q phase at every corner.
      - Q/I 1.008, 0.993 and 0.987 and phase -0.45, -0.63 and -0.33 degrees at typical, slow
-       and fast at mid codes (LOC-typ, LOC-slow, LOC-fast). Row irr_trimmed: TRIMSLOW.
+       and fast at mid codes (LOC-typ, LOC-slow, LOC-fast). Row irr_trimmed: 43.5 to 54.9 dB over 5 seeds at slow with codes chosen at typical (TRD-slow).
    * - 20
      - With resistor sinks a follower carries its own signal current, and a 1.1 k input sink
        kept 14% of its bias at slow.
@@ -191,14 +191,14 @@ figure still misses stands in signoff/pending with the figure.
      - The trim-step bench prints how many codes the typed steps misplace over the whole
        range, and row trim_typed_steps holds it under half a code.
      - typed_step_code_error and its tests in tests/test_trim.py. Row trim_typed_steps:
-       TYPEDERR codes (TSC-typ), missed and listed in signoff/pending.
+       1.14 codes (TSC-typ), missed and listed in signoff/pending.
    * - 24
      - Two phase bits swapped passed the half-step row.
      - high
      - Rows gain_monotonic and phase_monotonic count reversals of each trim's steps; the
        taporder bench steps every code through the decoder and tap drivers and reads each
        switch's gate.
-     - Rows gain_monotonic and phase_monotonic: REVERSALS (TSC-typ). Row review_code_order: 0
+     - Rows gain_monotonic and phase_monotonic: 0 and 0 (TSC-typ). Row review_code_order: 0
        failures (TO-typ); the planted fault taporder_label_swap gives 32 (TO-fault). A fault
        that swaps two bank capacitors' switches is not planted: only the trim-step bench
        could catch it, at about 45 CPU-minutes a run, over the 10 that a planted case may

@@ -53,8 +53,8 @@ Figures from the schematic (transistors with estimated wire loads), nominal devi
 | Image rejection, codes 8 and 8 | at least 35 dB | 56.0 dB | 49.3 dB | 48.9 dB (LOC runs) |
 | Quad-output I/Q phase, codes 8 and 8 | | -0.45 degrees | -0.63 degrees | -0.33 degrees (LOC runs) |
 | Quad-base Q/I LO ratio | | 1.008 | 0.993 | 0.987 (LOC runs) |
-| Image rejection after trim, worst of 5 seeds, codes chosen at typical | at least 35 dB | | TRIMSLOWREADME | |
-| Half a gain and half a phase step, worst adjacent pair | at least 45 dB | HALFSTEP | | |
+| Image rejection after trim, worst of 5 seeds, codes chosen at typical | at least 35 dB | | 43.5 dB (TRD-slow) | |
+| Half a gain and half a phase step, worst adjacent pair | at least 45 dB | 47.9 dB (steps 1.09% and 0.51 degrees, no reversal, TSC-typ) | | |
 | Supply current, vcc and vddd | at most 12 mA | 11.54 mA (LOC-typ) | | |
 | Image-sequence rejection of the IF filter alone, worst of 5 seeds | at least 48 dB | 58.9 dB (PPF-typ) | | |
 | Code order through the decoder and tap drivers | no failure | 0 (TO-typ) | | |
@@ -81,7 +81,7 @@ make sim      # netlists, then the mix bench at typical through signoff sim
 make check    # netlists, tests, the decoder testbench, then signoff run on each configuration
 ```
 
-.ci/run installs what is missing and calls `make check`. `make settling` makes the settling record in doc/settling.md, and `make devices` counts the devices of the analog section.
+.ci/run installs what is missing and calls `make check`. `make settling` makes the settling record in doc/settling.md, `make crossings` runs the crossings and supply ramps of doc/crossings.md, and `make devices` counts the devices of the analog section.
 
 ## Repository
 

@@ -93,3 +93,7 @@ These runs were made on the first cut, before the tap drivers, the single pd shi
 | PPF-typ, PPF-nom, PPF-1pct, PPF-fault | `signoff sim signoff/quadmix.toml ppf --corner typ --samples 5` (PPF-typ), `--samples 0` at typ, slow and fast (PPF-nom); one R1 1% long (PPF-1pct); with tests/faults/ppf_stage2_width.patch (PPF-fault) | 4dd75b1 | seeds 1 to 5: 62.8, 62.1, 64.7, 58.9 and 60.5 dB, the mismatch alone 68.4 to 85.3 dB, 10 CPU s; nominal 60.4, 54.5 and 55.9 dB; 62.2 dB for the mismatch alone with one R1 1% long; 32.8 dB with the fault |
 | LOC-typ, LOC-slow, LOC-fast | `signoff sim signoff/quadmix.toml mix --corner typ` (then slow, fast) `--samples 0` without the review rows | 587ab33 | gain 3.48, 3.04 and 3.82 dB; IRR 56.0, 49.3 and 48.9 dB; supply 11.54 mA at typ; quad-base LO 0.242, 0.239 and 0.243 V; Q/I ratio 1.008, 0.993 and 0.987; quad-output phase -0.45, -0.63 and -0.33 degrees, gain ratio 1.0036, 1.0011 and 1.0044; least input-follower share 0.360, 0.219 and 0.476; least output-follower share 0.578, 0.453 and 0.672; 703 CPU s at typ |
 | FOL-slow | `signoff sim signoff/quadmix.toml follower --corner slow --samples 0 --at pcode=0,15` | 587ab33 | least output-follower share 0.454 at code 0 and 0.419 at code 15, input followers 0.219 |
+| TSC-typ | `signoff sim signoff/quadmix.toml trimstep --corner typ --samples 0` | 587ab33 | half-step IRR 47.9 dB, worst steps 1.09% and 0.51 degrees; gain trim +1.073% and -0.162 degrees a code, phase trim -0.006% and +0.167 degrees a code at mid-scale; no reversal in either trim; joint phase -1.220 degrees at code 0 to -0.025 at code 15; typed-step code error 3.81 with the typed steps of the run's start (0.474 degrees a phase code), 1.14 codes when the same joint sweep is read with the committed steps by quadmix.trim.typed_step_code_error |
+| TRD-slow | `signoff sim signoff/quadmix.toml trim --corner slow`, seeds 1 to 5, without the review rows | 2548bbb | IRR 49.5, 43.9, 54.9, 43.8 and 43.5 dB against 53.9, 60.8, 51.3, 65.6 and 56.8 dB predicted at typical; codes (9, 10), (6, 9), (8, 9), (9, 12) and (8, 8); code margin 3 to 7; 4791 CPU s |
+| VCE-slow85 | `signoff sim signoff/quadmix.toml vce --corner slow --at vdd=2.375 --at temp=85` | 587ab33 | largest VCE 1.31 V; smallest quad VCE 0.55 V over gain codes 8 and 15 |
+| TO-fault2 | taporder at typ on a copy of 2548bbb with tests/faults/taporder_label_swap.patch applied | 2548bbb | 32 failures |
