@@ -10,7 +10,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **Larger LO couplings broke the VCE limit on wake-up.** With 1 pF couplings behind the 20 k and 10 k bias resistors, the follower and quad bases lagged the vcc_sw ramp by time constants of 20 and 10 ns. The Q-side output followers reached 1.84 V of VCE and the I quads 1.66 V at tt, -40 C, 2.625 V in a development deck, although the same couplings gave 0.321 V of LO at fast. The RC-CR now returns to vlo instead of vss, so the Q-side couplings follow the ramp, and the couplings are 0.15 pF into the follower bases (3 ns) and 0.5 pF into the quad bases (5 ns). The largest VCE over that wake-up is now 1.40 V, in the I quads. vlo is a virtual ground for the differential LO, so the return does not move the 90 degrees.
 - **The LO followers still cut off at slow.** The PTAT currents at slow are 0.69 of typical, not the 0.78 of temperature alone, because the PTAT resistor is 10% high at the wcs corner. Each input follower has 1.03 mA there, and the RC-CR draws about 0.75 mA peak while the sink branch draws another 0.26 mA, since the sink's drain capacitance makes R19 an AC path to ground. Its least emitter current is 0.013 mA. The Q-side output followers have 0.48 mA and reach 0.012 mA at phase code 15, 0.059 mA at code 8 and 0.168 mA at code 0, all in a development deck. Larger sink isolation is limited by the sink VDS at fast, and more follower current does not fit the 12 mA supply limit, so both cases stay open in signoff/pending.
 - **The phase step came out smaller than the 3 fF unit promised.** Each LO output follower has about 75 ohm of output impedance, so the bank turns the Q drive by about 0.14 degree per fF, and 3 fF units would give about 0.42 degree a code. The units are 3.6 fF, which gives 0.48 to 0.57 degree a code at typical.
-- **The quads turn the LO amplitude ratio into phase at slow.** The single RC-CR gave the Q quads 1.22, 1.44 and 1.00 times the I quads' LO at typical, slow and fast, and the quads turned that into +0.05, -1.13 and +0.26 degrees of I/Q phase at their outputs (runs Q-typ, Q-slow, Q-fast). Earlier notes quoted -3.4 degrees at slow, from a development copy with other changes (run LO-dev1), and the model bench read -1.46 degrees with the old simulator settings (run MD2-slow). The runs Q-typ to Q-fast, which read the quad outputs of the committed core, hold. The shift of -1.2 degrees from typical to slow is what the trim, which chooses its codes at typical, cannot see: seeds trimmed to 42 to 55 dB at typical read 33.7 to 36.1 dB at slow (runs TR2-typ, TR-slow). A second polyphase stage with quadrature inputs now follows the RC-CR. It has twice the first stage's impedance (1.0 k and 27 fF against 500 ohm and 69 fF) and is staggered against it, with ωRC of 0.89 against 1.13 at typical, so its I/Q amplitude error is the product of both stages' errors. The quad-base Q/I ratio is now 1.004, 0.986 and 0.986, and the quad outputs read +0.69, +0.78 and +0.60 degrees at mid codes (runs LOB-typ, LOB-slow, LOB-fast), so the corner shift is down to 0.1 degree.
+- **The quads turn the LO amplitude ratio into phase at slow.** The single RC-CR gave the Q quads 1.22, 1.44 and 1.00 times the I quads' LO at typical, slow and fast, and the quads turned that into +0.05, -1.13 and +0.26 degrees of I/Q phase at their outputs (runs Q-typ, Q-slow, Q-fast). Earlier notes quoted -3.4 degrees at slow, from a development copy with other changes (run LO-dev1), and the model bench read -1.46 degrees with the old simulator settings (run MD2-slow). The runs Q-typ to Q-fast, which read the quad outputs of the committed core, hold. The shift of -1.2 degrees from typical to slow is what the trim, which chooses its codes at typical, cannot see: seeds trimmed to 42 to 55 dB at typical read 33.7 to 36.1 dB at slow (runs TR2-typ, TR-slow). A second polyphase stage with quadrature inputs now follows the RC-CR. It has twice the first stage's impedance (1.0 k and 27 fF against 500 ohm and 69 fF) and is staggered against it, with ωRC of 0.89 against 1.13 at typical, so its I/Q amplitude error is the product of both stages' errors. The quad-base Q/I ratio is now 1.004, 0.986 and 0.986, and the quad outputs read +0.69, +0.78 and +0.60 degrees at mid codes (runs LOB-typ, LOB-slow, LOB-fast), so the corner shift is down to 0.1 degree. With codes chosen at typical, five seeds read 43.5 to 54.9 dB at slow (run TRD-slow). With the present simulator settings the same mix runs read -0.45, -0.63 and -0.33 degrees with the I copy of 11 units (runs LOC-typ to LOC-fast).
 - **The second stage costs more LO than the plan allowed.** The quad bases see 0.236 to 0.242 V peak differential at every corner (runs LOB-typ to LOB-fast), against 0.276 V at typical and 0.308 V at fast with the single RC-CR (runs Q-typ, Q-fast) and the 0.32 V at fast that review_lo_amplitude_fast asks for. An ideal two-stage network loses almost nothing at its centre frequency, because ωR1C1·ωR2C2 is close to 1. The loss comes from the output-follower bases, about 14 fF behind their couplings, which the 1 k stage drives. A nodal solution of the network with these loads puts the best amplitude near 1 k: 0.75 k and 2 k both give less, and a lower first stage would starve the input followers at slow. Couplings of 300 fF instead of 150 fF into the follower bases won 0.2 dB (runs LO1-fast, LO2-fast). The row stays in signoff/pending after three attempts: the 270 ohm termination of run LO-dev1 reached 0.329 V but departs from the reviewed 200 ohm, larger quad couplings broke the VCE limit on wake-up, and the larger follower couplings gave 0.242 V. Gain holds at 3.0 dB or more at every corner with this drive.
 - **The phase bank's bits are not binary.** The bank now sits behind 50 ohm with 2.4 fF units, and 100 k rhigh leaks hold the off drains at ground so that a wake cannot leave them floating near 1.4 V over thin oxide. Each leak brings about 3 fF of its own to its drain, the same for every bit, and an off bit keeps a share of its capacitance that is largest for bit 0. The steps of the joint sweep give bit weights of 1, 2.9, 6.9 and 15.3 times bit 0 (run TSB-typ), so bit 0 moves the phase by 0.145 degrees while the whole range is 3.69 degrees in 15 codes. A trim that took the mid-scale step of 0.145 degrees chose phase code 15 for a seed that needed 0.8 degrees. The typed phase step is now the mean over the range, and row trim_typed_steps stands in signoff/pending. The fix for the next pass is a leak whose capacitance is small against a unit, or the same off share for every bit. The I copy has 11 units, which moves the mid-code phase from +0.69 to -0.45 degrees (runs LOB-typ, LOC-typ). 10 units would centre it better, and were not run.
 - **Trimmed image rejection missed at slow.** With seed 3 the trim chose codes 8 and 12 and the confirming run at slow read 34.6 dB, while the same codes gave 41.3 dB at typical (run CI-7bd4f97). The trim predicted 55.9 dB for that seed. The code choice stepped both trims together from code 8 to 12 and read the whole change of phase as the phase trim's. The gain tap also moves the load pole, so each gain code turns Q by -0.17 degrees, while the phase trim alone gives 0.63 degrees a code, not the 0.45 degrees that the joint step showed (runs TX-typ). The code choice now steps each trim alone in its own run and predicts every pair of codes from both steps, and the trim-step bench sweeps each trim over its 16 codes with the other at mid-scale.
