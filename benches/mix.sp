@@ -22,7 +22,8 @@ rrfn rf_source_n rf_n 50
 set wr_singlescale
 set wr_vecnames
 save v(if_p) v(if_n) v(rf_p) v(rf_n) v(lo_p) v(lo_n) i(vcc) i(vddd) v(xdut.xanalog.iout_p) v(xdut.xanalog.iout_n) v(xdut.xanalog.qout_p) v(xdut.xanalog.qout_n) v(xdut.xanalog.xcore.lo_ip) v(xdut.xanalog.xcore.lo_in) v(xdut.xanalog.xcore.lo_qp) v(xdut.xanalog.xcore.lo_qn) v(xdut.xanalog.gsel_b_0) v(xdut.xanalog.gsel_b_1) v(xdut.xanalog.gsel_b_2) v(xdut.xanalog.gsel_b_3) v(xdut.xanalog.gsel_b_4) v(xdut.xanalog.gsel_b_5) v(xdut.xanalog.gsel_b_6) v(xdut.xanalog.gsel_b_7) v(xdut.xanalog.gsel_b_8) v(xdut.xanalog.gsel_b_9) v(xdut.xanalog.gsel_b_10) v(xdut.xanalog.gsel_b_11) v(xdut.xanalog.gsel_b_12) v(xdut.xanalog.gsel_b_13) v(xdut.xanalog.gsel_b_14) v(xdut.xanalog.gsel_b_15) @q.xdut.xanalog.xcore.xq13.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq13.qnpn13g2[ib] @q.xdut.xanalog.xcore.xq14.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq14.qnpn13g2[ib] @q.xdut.xanalog.xcore.xq18.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq18.qnpn13g2[ib] @q.xdut.xanalog.xcore.xq17.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq17.qnpn13g2[ib] @q.xdut.xanalog.xcore.xq16.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq16.qnpn13g2[ib] @q.xdut.xanalog.xcore.xq15.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq15.qnpn13g2[ib]
-* the 2.5 ps step of every run that reads the image (IRR_STEP)
+* trap at 2.5 ps, as every run that reads the image (quadmix/spicerun.py)
+option method=trap
 tran 2.5p 450n 0 2.5p
 let lo_input_p = @q.xdut.xanalog.xcore.xq13.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq13.qnpn13g2[ib]
 let lo_input_n = @q.xdut.xanalog.xcore.xq14.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq14.qnpn13g2[ib]

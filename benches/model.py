@@ -13,7 +13,7 @@ from quadmix.bench import (IF_FREQUENCY, LO_FREQUENCY, QUAD_NODES, differential,
 from quadmix.measure import (agreed, available_power_dbm, average, gain_db, if_readings, irr_db, p1db_dbm, read_waves,
                              signal, tone)
 from quadmix.stability import read_phasors, vector
-from quadmix.spicerun import HARNESS, IRR_STEP, ROOT, deck, given, run
+from quadmix.spicerun import HARNESS, ROOT, deck, given, irr_tran, run
 
 MODEL = ROOT / "build" / "model" / "quadmix.osdi"
 # The model's RC-CR at 5.17 GHz is integrated by gear, which at 5 ps puts 0.6% of I/Q gain error
@@ -72,7 +72,7 @@ def output_gain_db(record, frequency=5.2e9):
 # at -7 dBm for the compression at the quad outputs.
 saved = " ".join(["v(rf_p)", "v(rf_n)", "v(if_p)", "v(if_n)", *QUAD_NODES])
 body = "\n".join([stepped_rf(5.2e9), LEVELS])
-control = f"save {saved}\ntran {IRR_STEP} {LARGE_END + 0.5e-9} 0 {IRR_STEP}\nwrdata converter.txt {saved}"
+control = f"save {saved}\n{irr_tran(LARGE_END + 0.5e-9)}\nwrdata converter.txt {saved}"
 run(deck("whole converter, wanted tone stepped from -30 to -7 dBm", header, body, control), "converter", folder)
 converter = read_waves(folder / "converter.txt")
 

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from quadmix.bench import IF_FREQUENCY, LO_FREQUENCY, differential
 from quadmix.measure import irr_db, lo_lowpass, lowpass_response, read_waves, tone
-from quadmix.spicerun import IRR_STEP, deck, given, rf_tone, run
+from quadmix.spicerun import deck, given, irr_tran, rf_tone, run
 
 END = 600e-9
 LEVELS = ".param rfamp=0.02828 loamp=0.8944 gcode=8 pcode=8 pdhigh=0 assert=0.5 release=1 reassert=2"
@@ -18,7 +18,7 @@ header = Path(given("HEADER")).read_text()
 periods = {}
 for name, frequency in ("wanted", 5.2e9), ("image", 5.14e9):
     body = "\n".join([rf_tone(), f".param frf={frequency}", LEVELS])
-    control = f"save v(if_p) v(if_n)\ntran {IRR_STEP} {END} 0 {IRR_STEP}\nwrdata {name}.txt v(if_p) v(if_n)"
+    control = f"save v(if_p) v(if_n)\n{irr_tran(END)}\nwrdata {name}.txt v(if_p) v(if_n)"
     run(deck(f"settling record, {name} tone", header, body, control), name, folder)
     record = read_waves(folder / f"{name}.txt")
     smooth_time, smooth = lo_lowpass(record["time"], differential(record, "if_p", "if_n"), LO_FREQUENCY)

@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from quadmix.bench import (QUAD_END, QUAD_NODES, differential, if_readings_at, quad_errors_agreed, quad_phasors,
                            report)
 from quadmix.measure import IRR_LIMIT_DB, irr_agreed, read_waves, tone
-from quadmix.spicerun import IRR_STEP, ROOT, deck, given, image_then_wanted, rf_tone, run
+from quadmix.spicerun import ROOT, deck, given, image_then_wanted, irr_tran, rf_tone, run
 from quadmix.trim import (GAIN_TRIM_STEP, MID_CODE, PHASE_TRIM_STEP, choose_codes, code_margin, typical_corner,
                           typical_header)
 
@@ -27,7 +27,7 @@ def codes(gain, phase):
 # CODE CHOICE AT TYPICAL, SAME SEED
 saved = " ".join(QUAD_NODES)
 body = "\n".join([rf_tone(), ".param frf=5.2e9", LEVELS, codes(MID_CODE, MID_CODE)])
-control = f"save {saved}\ntran {IRR_STEP} {QUAD_END} 0 {IRR_STEP}\nwrdata choice.txt {saved}"
+control = f"save {saved}\n{irr_tran(QUAD_END)}\nwrdata choice.txt {saved}"
 run(deck("trim code choice at typical, mid-scale codes", typical, body, control), "choice", folder)
 g_mid, phi_mid = quad_errors_agreed(quad_phasors(read_waves(folder / "choice.txt"), QUAD_END))
 choice = choose_codes(g_mid, phi_mid, GAIN_TRIM_STEP, PHASE_TRIM_STEP)
@@ -37,7 +37,7 @@ print(f"chosen codes: gain {choice.gain_code}, phase {choice.phase_code}, predic
 # IRR AT THE CORNER WITH THE CHOSEN CODES
 saved = "v(if_p) v(if_n)"
 body = "\n".join([image_then_wanted(), LEVELS, codes(choice.gain_code, choice.phase_code)])
-control = f"save {saved}\ntran {IRR_STEP} {WANTED_END} 0 {IRR_STEP}\nwrdata trimmed.txt {saved}"
+control = f"save {saved}\n{irr_tran(WANTED_END)}\nwrdata trimmed.txt {saved}"
 run(deck("trimmed IRR at the corner", corner_header, body, control), "confirm", folder)
 
 record = read_waves(folder / "trimmed.txt")

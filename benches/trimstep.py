@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from quadmix.bench import QUAD_END, QUAD_NODES, quad_errors_agreed, quad_phasors, report
 from quadmix.measure import lowest, read_waves, signal
-from quadmix.spicerun import IRR_STEP, deck, given, rf_tone, run
+from quadmix.spicerun import deck, given, irr_tran, rf_tone, run
 from quadmix.trim import (CODES, GAIN_TRIM_STEP, MID_CODE, PHASE_TRIM_STEP, joint_half_step_irr_db, trim_step,
                           typed_step_code_error)
 
@@ -29,7 +29,7 @@ def simulate(codes):
     gain_code, phase_code = codes
     name = f"code_g{gain_code}_p{phase_code}"
     body = "\n".join([STIMULUS, f".param gcode={gain_code} pcode={phase_code}"])
-    control = f"save {saved} {currents}\ntran {IRR_STEP} {QUAD_END} 0 {IRR_STEP}\n{sums}\nwrdata {name}.txt {written}"
+    control = f"save {saved} {currents}\n{irr_tran(QUAD_END)}\n{sums}\nwrdata {name}.txt {written}"
     run(deck(f"trim step, gain code {gain_code}, phase code {phase_code}", header, body, control), name, folder)
     record = read_waves(folder / f"{name}.txt")
     least = min(lowest(record["time"], signal(record, f"follower_{branch}"), QUAD_END - 100e-9, QUAD_END)

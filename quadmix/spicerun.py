@@ -20,9 +20,14 @@ DECODER = ROOT / "build" / "cosim" / "trim_decoder.vvp"
 class SimulationFailed(RuntimeError):
     """ngspice stopped, or said something that makes its results worthless."""
 
-# Largest time step of every run that reads a 30 MHz phasor: trap at 2.5 ps reads the image
-# within 0.2 dB of a 1.25 ps run, where 5 ps reads it 1.3 dB low at slow.
+# Every run that reads a 30 MHz phasor: trap at 2.5 ps reads the image within 0.2 dB of a
+# 1.25 ps run, where gear at 5 ps reads it 4 dB off. The method is set in the control block,
+# because the AC benches need gear for their transient operating point.
 IRR_STEP = "2.5p"
+
+
+def irr_tran(end):
+    return f"option method=trap\ntran {IRR_STEP} {end} 0 {IRR_STEP}"
 
 
 def given(name):

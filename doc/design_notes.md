@@ -61,7 +61,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **An operating point found powered down failed at 85 C.** ngspice solves the operating point with the d_cosim outputs at their starting state, and once the decoder first reports it solves again from that solution. Powered down at 85 C, that second solve put NaN into the PTAT core's self-heating nodes and the run stopped (run V0-typ). Every bench that needs a power-down now finds its operating point powered up and asserts pd at 1 ns. The wake bench releases pd at 80 ns, which reads 80.5 ns of wake-up at typical against 84.5 ns from an operating point found powered down (runs W-typ, W0-typ). The 4 ns are charge that has not yet drained in 79 ns of power-down, and the margin to 300 ns is large, so the shorter power-down stands. The pd bench, with the decoder as transistors and no d_cosim, still starts powered down.
 - **Every run starts with the gain-tap lines settling.** Until Icarus first reports, the decoder's outputs read as every tap and phase bit asserted, so all sixteen tap lines start low and rise through their 100 kohm pull-ups with a 17 ns time constant. The Q load reaches its value about 35 ns into each run (run M-typ). With readings over the four IF periods before 135 ns, the first period held that start, and 4 of 5 code-choice runs failed the 0.05 degree agreement (run TR0-typ). The code-choice runs and the trim-step runs now end at 201.7 ns, one guard time for every quad-output reading, so their four periods start at 68 ns.
 - **Image readings at 200 ns disagreed near 50 dB.** With a seed that the trim brings to about 50 dB, the image output was still decaying at 200 ns, and the two extrapolated readings differed by 0.55 dB (run TR1-typ). The image now plays for 250 ns before the wanted tone. At 250 ns three of five seeds still failed, with readings of 53.8 and 55.2 dB, 49.9 and 50.4 dB, and 56.0 and 54.6 dB (run TR2-typ): at -55 dB the image had moved by 4 uV of a 22 mV output, below the residues of the record. Two readings now also agree when the image, taken against the wanted output, moves by less than 0.5 dB would move an image at the 35 dB limit. Near the limit that is the plain 0.5 dB rule, so a true 33 dB image still decaying from 41 dB fails as before (tests in tests/test_measure.py). The same records then give 55.1, 42.5, 50.4, 48.7 and 54.6 dB. Two readings that agree can still both be wrong near the limit, as a true 34 dB image read as 36.0 and then 35.6 dB shows. The verdict now takes the worse of the two readings, and it must also hold with the image's last change, as a share of the wanted output, carried on for three more IF periods.
-- **The simulator settings read the image up to 4 dB off.** The d_cosim and bridge devices make ngspice force trtol to 1, and gear at a 5 ps maximum step then read the mix bench's image rejection at 49.1 dB at typical and 39.2 dB at slow, where runs at a 1.25 ps and 2.5 ps maximum step with trap, and at 2.5 ps with gear, read 45.6 dB at typical and 42.6 to 43.3 dB at slow (runs ACC-*, doc/cpu_time.md). `set xtrtol=14` with gear and trap at 5 ps came within 0.3 dB at typical but read 1.9 and 1.3 dB low at slow, and gear stayed 0.8 dB low at slow even at 2.5 ps. Every run that reads a 30 MHz phasor now uses trap with a 2.5 ps maximum step, which reads within 0.2 dB of the 1.25 ps run at slow and costs about what the old settings did. The other benches use trap at 5 ps, which moved gain by less than 0.02 dB.
+- **The simulator settings read the image up to 4 dB off.** The d_cosim and bridge devices make ngspice force trtol to 1, and gear at a 5 ps maximum step then read the mix bench's image rejection at 49.1 dB at typical and 39.2 dB at slow, where runs at a 1.25 ps and 2.5 ps maximum step with trap, and at 2.5 ps with gear, read 45.6 dB at typical and 42.6 to 43.3 dB at slow (runs ACC-*, doc/cpu_time.md). `set xtrtol=14` with gear and trap at 5 ps came within 0.3 dB at typical but read 1.9 and 1.3 dB low at slow, and gear stayed 0.8 dB low at slow even at 2.5 ps. Every run that reads a 30 MHz phasor now uses trap with a 2.5 ps maximum step, which reads within 0.2 dB of the 1.25 ps run at slow and costs about what the old settings did. Trap is set in those runs' control blocks only: with trap for every bench, the transient operating point of the AC benches went wrong, and the vrf loop read no unity gain at fast while the filter bench found 3.77 mA of supply current against 2.53 mA from Newton (run CI-64fd666). The other benches keep gear at 5 ps.
 
 ## Model
 

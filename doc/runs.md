@@ -97,3 +97,4 @@ These runs were made on the first cut, before the tap drivers, the single pd shi
 | TRD-slow | `signoff sim signoff/quadmix.toml trim --corner slow`, seeds 1 to 5, without the review rows | 2548bbb | IRR 49.5, 43.9, 54.9, 43.8 and 43.5 dB against 53.9, 60.8, 51.3, 65.6 and 56.8 dB predicted at typical; codes (9, 10), (6, 9), (8, 9), (9, 12) and (8, 8); code margin 3 to 7; 4791 CPU s |
 | VCE-slow85 | `signoff sim signoff/quadmix.toml vce --corner slow --at vdd=2.375 --at temp=85` | 587ab33 | largest VCE 1.31 V; smallest quad VCE 0.55 V over gain codes 8 and 15 |
 | TO-fault2 | taporder at typ on a copy of 2548bbb with tests/faults/taporder_label_swap.patch applied | 2548bbb | 32 failures |
+| CI-64fd666 | `.ci/run` on a clean clone, empty HOME, trap set for every bench | 64fd666 | SIGNOFF FAIL: stability at fast and the ppf bench stopped on their operating points under trap (fixed in the next commit); every other row met except the two on signoff/pending. IRR after trim 43.5 to 54.9 dB over every corner and seed, before trim 40.6 dB worst seed, mid codes 56.0 dB typical and 48.9 dB worst corner; half-step 47.9 dB; code margin 3; P1dB -10.9 dBm worst; wake-up 93.5 ns worst; largest VCE 1.38 V; smallest quad VCE 0.55 V; icc 11.54 mA; model gain within 0.014 dB; IIP3 +4.2 dBm; quad-base LO 0.243 V at fast; typed-step error 1.13 codes; 30879 CPU s user and 81.7 minutes of wall time on 8 cores |
