@@ -220,7 +220,7 @@ figure still misses stands in signoff/pending with the figure.
    * - 27
      - The old settings read the image 3.5 dB high at typical and 4.1 dB low at slow.
      - high
-     - Trap with a 2.5 ps maximum step for every run that reads a 30 MHz phasor, trap at 5 ps
+     - Trap with a 2.5 ps maximum step for every run that reads a 30 MHz phasor, gear at 5 ps
        for the others.
      - Runs ACC-* in doc/cpu_time.md: within 0.04 dB of the 2.5 ps gear run at typical and
        0.19 dB of the 1.25 ps trap run at slow.
