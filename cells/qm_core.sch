@@ -422,7 +422,7 @@ C {lab_pin.sym} 4320 3200 0 0 {name=lb47 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2600 3600 0 0 {name=C25[10:0] model=cap_cmim w=1.21e-6 l=1.21e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 3570 0 0 {name=lb48 lab=lo_drv_ip}
 C {lab_pin.sym} 2600 3630 0 0 {name=lb49 lab=bank_ip}
-T {I copy: 11 units, the bank's mid-code 8 and 3 more that take out the +0.7 degree that the network leaves at mid codes} 2620 3580 0 0 0.2 0.2 {}
+T {I copy: 11 units, 3 more than the bank's mid code, which move the mid-code phase from +0.7 to -0.45 degree} 2620 3580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 3600 0 0 {name=M20 l=0.13u w=8.25u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.53p ad=1.53p ps=13.1u pd=13.1u}
@@ -497,4 +497,4 @@ C {lab_pin.sym} 5200 3630 0 0 {name=ls27 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 5400 3600 0 0 {name=C35[1:0] model=cparasitic C=2.75f spiceprefix=X}
 C {lab_pin.sym} 5400 3570 0 0 {name=ls28 lab=bank_ip,bank_in}
 C {lab_pin.sym} 5400 3630 0 0 {name=ls29 lab=vss}
-T {bank drains, 0.25 fF of drain wiring a unit, so that the off state keeps the binary weights} 4620 3520 0 0 0.2 0.2 {}
+T {bank drains, 0.25 fF of drain wiring a unit} 4620 3520 0 0 0.2 0.2 {}

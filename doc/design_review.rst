@@ -191,7 +191,7 @@ figure still misses stands in signoff/pending with the figure.
      - The trim-step bench prints how many codes the typed steps misplace over the whole
        range, and row trim_typed_steps holds it under half a code.
      - typed_step_code_error and its tests in tests/test_trim.py. Row trim_typed_steps:
-       1.14 codes (TSC-typ), missed and listed in signoff/pending.
+       1.13 codes (CI-64fd666), missed and listed in signoff/pending.
    * - 24
      - Two phase bits swapped passed the half-step row.
      - high
