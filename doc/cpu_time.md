@@ -40,7 +40,7 @@ So every bench runs at a 5 ps maximum step with reltol 1e-4 and the default solv
 
 ## Benches
 
-The table below is the sign-off of the core before the second LO stage, with the old settings. The new settings cost about the same on the mix bench (Simulator settings above). Under the load of other simulations the same mix run costs more: 703, 870 and 776 CPU s at typical, slow and fast (runs LOC-typ to LOC-fast) against 566 and 696 s for the 2.5 ps trap runs on a quieter machine. The vce bench now adds a run at gain code 15 at each of its 12 points, which ends at the reading, and the trim-step runs are 20% longer (201.7 ns). The whole sign-off on the new core (run CI-64fd666) took 515 CPU-minutes of user time and 82 minutes of wall time on 8 cores, against 406 and 64 before: the goal of 300 CPU-minutes is not met. Its per-bench times are not broken down here yet.
+The table below is the sign-off of the core before the second LO stage, with the old settings. The new settings cost about the same on the mix bench (Simulator settings above). Under the load of other simulations the same mix run costs more: 703, 870 and 776 CPU s at typical, slow and fast (runs LOC-typ to LOC-fast) against 566 and 696 s for the 2.5 ps trap runs on a quieter machine. The vce bench now adds a run at gain code 15 at each of its 12 points, which ends at the reading, and the trim-step runs are 20% longer (201.7 ns). The whole sign-off on the new core took 515 CPU-minutes of user time and 82 minutes of wall time on 8 cores in run CI-64fd666, and 587 CPU-minutes and 96 minutes in run CI-dde5860 (with gear back on the benches that read no phasor), against 406 and 64 before. The goal of 300 CPU-minutes is not met, and 96 minutes leaves little room under CI's 120. Its per-bench times are not broken down here yet.
 
 The sign-off run CI-6876c51 took 64 minutes of wall time on the 8-core machine and 406 CPU-minutes (user and system time of `.ci/run` and all that it started). Its model bench stopped at once on a missing deck parameter, so the model's three whole-circuit runs, about 17 CPU-minutes in runs MD-typ, MD-slow and MD-fast, come on top: about 423 CPU-minutes for a whole sign-off. The table gives each bench's runs in CI-6876c51, from the start to the end of each simulation, summed over its runs.
 

@@ -98,3 +98,4 @@ These runs were made on the first cut, before the tap drivers, the single pd shi
 | VCE-slow85 | `signoff sim signoff/quadmix.toml vce --corner slow --at vdd=2.375 --at temp=85` | 587ab33 | largest VCE 1.31 V; smallest quad VCE 0.55 V over gain codes 8 and 15 |
 | TO-fault2 | taporder at typ on a copy of 2548bbb with tests/faults/taporder_label_swap.patch applied | 2548bbb | 32 failures |
 | CI-64fd666 | `.ci/run` on a clean clone, empty HOME, trap set for every bench | 64fd666 | SIGNOFF FAIL: stability at fast and the ppf bench stopped on their operating points under trap (fixed in the next commit); every other row met except the two on signoff/pending. IRR after trim 43.5 to 54.9 dB over every corner and seed, before trim 40.6 dB worst seed, mid codes 56.0 dB typical and 48.9 dB worst corner; half-step 47.9 dB; code margin 3; P1dB -10.9 dBm worst; wake-up 93.5 ns worst; largest VCE 1.38 V; smallest quad VCE 0.55 V; icc 11.54 mA; model gain within 0.014 dB; IIP3 +4.2 dBm; quad-base LO 0.243 V at fast; typed-step error 1.13 codes; 30879 CPU s user and 81.7 minutes of wall time on 8 cores |
+| CI-dde5860 | `.ci/run` on a clean clone, empty HOME | dde5860 | SIGNOFF OPEN, exit 0: 28 of 30 rows met, the two misses on signoff/pending, 4 of 4 planted faults caught. Gain 3.04 dB worst (slow); IRR at mid codes 56.0 dB typical, 48.9 dB worst (fast); after trim 43.5 dB worst (slow, seed 5), 54.9 dB best; before trim 40.6 dB worst seed; P1dB -10.9 dBm worst (slow); supply 11.54 mA; power-down 0.17 uA at fast; wake-up 93.5 ns worst (slow); largest VCE 1.36 V; smallest quad VCE 0.54 V; start-up 22.2 ns worst; vrf phase margin 100.5 degrees worst; half-step 47.9 dB; code margin 3; model within 0.014 dB; filter alone 58.9 dB worst seed; code order 0 failures; input followers 0.219 and output followers 0.417 at slow; quad-base LO 0.243 V at fast; typed-step error 1.13 codes; IIP3 +4.1 dBm; 35225 CPU s user and 96 minutes of wall time on 8 cores |
