@@ -21,7 +21,7 @@ pd -- one level shifter -- qm_bias header and bias lines; pd also clears the dec
 | vcc | supply | 2.375 to 2.625 V |
 | vddd | supply | 1.08 to 1.32 V, digital pins |
 | vss | ground | |
-| rf_p, rf_n | in | RF, 100 ohm differential, AC-coupled |
+| rf_p, rf_n | in | RF, 100 ohm differential, AC-coupled. The VCE limit is shown up to -15 dBm available |
 | lo_p, lo_n | in | LO, 0 dBm available from 100 ohm, AC-coupled |
 | if_p, if_n | out | IF, into 1 kohm differential and 1 pF per pin |
 | pd | in | 1 powers down. pd must be held high from power-up until vcc is within its range, because with pd low the RF pair's VCE follows vcc until the PTAT core starts (doc/crossings.md). While pd is low, the level shifter's pull-up draws about 2.4 uA from vcc |
@@ -62,11 +62,13 @@ Figures from the schematic (transistors with estimated wire loads), nominal devi
 | IIP3, 5.200 and 5.205 GHz (stretch) | at least -8 dBm | +3.1 dBm (CI-6876c51, old core) | | |
 | Power-down current, vcc and vddd | at most 2 uA at fast | | | 0.17 uA (CI-6876c51) |
 | Wake-up to IF within 1 dB of final | at most 300 ns | 81.5 ns | 97.5 ns | 73.5 ns (CI-6876c51, old core) |
-| Largest HBT VCE, 2.375 and 2.625 V, -40 and 85 C | at most 1.5 V | 1.37 V | 1.37 V | 1.37 V (CI-6876c51, old core) |
+| Largest HBT VCE, 2.375 and 2.625 V, -40 and 85 C, RF up to -15 dBm available | at most 1.5 V | 1.37 V | 1.37 V | 1.37 V (CI-6876c51, old core) |
 | PTAT start-up, within 5% | at most 300 ns | 14.1 ns | 22.2 ns | 7.9 ns (CI-6876c51) |
 | Decoder testbench, RTL and gates | no failure | 0 of 1026 (CI-6876c51) | | |
 | Decoder flow: slack at its slow and fast corners, routing violations | at least 0 ns, none | 4.88 ns and 5.56 ns, 0 violations (CI-6876c51) | | |
 | vrf loop phase margin | at least 45 degrees | 150.6 degrees | 117.9 degrees | 106.1 degrees (CI-6876c51) |
+
+Driven well past compression, the RF pair's VCE exceeds 1.5 V at slow transistors, 2.625 V and -40 C.
 
 At slow the LO input followers' least emitter current is 0.219 of their mean (LOC-slow), and the Q output followers' 0.454, 0.453 and 0.419 at phase codes 0, 8 and 15 (FOL-slow), against at least 0.2. The quad-base LO is **0.243 V** peak differential at fast (at least 0.32 V), because the second polyphase stage costs more drive than the plan allowed (doc/design_notes.md). The crossings and the supply ramps are in doc/crossings.md. The missed rows, and the layout, its configuration and fault and the datasheet, which are not built yet, are on signoff/pending with their reasons.
 
